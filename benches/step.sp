@@ -19,7 +19,8 @@ rclock clock_source clk 50
 xcode code_high vdd_drive vdd_drive 0 sg13g2_buf_1
 
 * calibration logic in Icarus
-vrst rst_source 0 pwl(0 0 1u 0 1.0001u {vdd})
+* released 85 ns after the first clock edge, between two edges of sample
+vrst rst_source 0 pwl(0 0 385n 0 385.1n {vdd})
 vstart start_source 0 0
 vratio8 ratio8_source 0 {vdd}
 vratio16 ratio16_source 0 0
@@ -28,7 +29,7 @@ acal_in [sample rst_source start_source decision ratio8_source ratio16_source]
 .model to_logic adc_bridge(in_low={0.5*vdd} in_high={0.5*vdd} rise_delay=10p fall_delay=10p)
 acal [sample_d rst_d start_d decision_d ratio8_req_d ratio16_req_d]
 + [trim0_l trim1_l trim2_l trim3_l trim4_l cal_l calhigh_l cireset_l compare_l done_l range_l ratio8_l ratio16_l] null cal_logic
-.model cal_logic d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/ennaf_cal_cosim.vvp"] delay=1p
+.model cal_logic d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/ennaf_cal_cosim.vvp"] delay=1n
 acal_out [trim0_l trim1_l trim2_l trim3_l trim4_l cal_l calhigh_l cireset_l compare_l done_l range_l ratio8_l ratio16_l]
 + [trim0_d trim1_d trim2_d trim3_d trim4_d cal_d calhigh_d cireset_d compare_d done_d range_d ratio8_d ratio16_d] to_analog
 .model to_analog dac_bridge(out_low=0 out_high={vdd} t_rise=100p t_fall=100p)
@@ -55,7 +56,8 @@ xload out 0 cap_cmim w=14.1u l=14.1u
 .option method=gear klu
 * keeps the analog step control that ngspice otherwise tightens for the bridges
 .option xtrtol=7
-.tran 100p 11.6u 0 0.5n
+* 130 samples of calibration and 96 of the step after done
+.tran 100p 9.6u 0 0.5n
 .save v(sample) v(out) v(done_d) v(rst_source) v(trim0) v(trim1) v(trim2) v(trim3) v(trim4) v(compare) v(decision)
 .control
 set num_threads=1

@@ -23,7 +23,7 @@ rclock clock_source clk 50
 acode_in [sample] [sample_d] to_logic
 .model to_logic adc_bridge(in_low={0.5*vdd} in_high={0.5*vdd} rise_delay=10p fall_delay=10p)
 acode [sample_d] [msb0_l msb1_l msb2_l msb3_l msb4_l msb5_l msb6_l msb7_l msb8_l msb9_l msb10_l msb11_l msb12_l msb13_l msb14_l msb15_l msb16_l msb17_l msb18_l msb19_l msb20_l msb21_l msb22_l msb23_l msb24_l msb25_l msb26_l msb27_l msb28_l msb29_l msb30_l lsb0_l lsb1_l lsb2_l lsb3_l lsb4_l cireset_l] null pattern
-.model pattern d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/codes_whole.vvp"] delay=1p
+.model pattern d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/codes_whole.vvp"] delay=1n
 acode_out [msb0_l msb1_l msb2_l msb3_l msb4_l msb5_l msb6_l msb7_l msb8_l msb9_l msb10_l msb11_l msb12_l msb13_l msb14_l msb15_l msb16_l msb17_l msb18_l msb19_l msb20_l msb21_l msb22_l msb23_l msb24_l msb25_l msb26_l msb27_l msb28_l msb29_l msb30_l lsb0_l lsb1_l lsb2_l lsb3_l lsb4_l cireset_l]
 + [msb0_d msb1_d msb2_d msb3_d msb4_d msb5_d msb6_d msb7_d msb8_d msb9_d msb10_d msb11_d msb12_d msb13_d msb14_d msb15_d msb16_d msb17_d msb18_d msb19_d msb20_d msb21_d msb22_d msb23_d msb24_d msb25_d msb26_d msb27_d msb28_d msb29_d msb30_d lsb0_d lsb1_d lsb2_d lsb3_d lsb4_d cireset_d] to_analog
 .model to_analog dac_bridge(out_low=0 out_high={vdd} t_rise=100p t_fall=100p)

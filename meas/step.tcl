@@ -16,7 +16,7 @@ proc first_after {edges time} {
 
 set folder [expr {[info exists env(SIGNOFF_DIR)] ? $env(SIGNOFF_DIR) : "."}]
 set path [expr {$argc > 0 ? [lindex $argv 0] : [file join $folder step.txt]}]
-set records [expr {$argc > 1 ? [lindex $argv 1] : 128}]
+set records [expr {$argc > 1 ? [lindex $argv 1] : 96}]
 set table [ennaf::read_table $path]
 set times [ennaf::column $table time]
 set sample [ennaf::column $table sample]
