@@ -30,7 +30,8 @@ vrst rstin 0 pwl(0 {vdd} 60.2n {vdd} 60.3n 0)
 xdrst cireset rstin vdd 0 sg13g2_buf_1
 
 * bus: 1 pf set in phase 1 through a transmission gate, one level a sample
-vbus busset 0 pwl(0n 1 180n 1 181n 0.26 300n 0.26 301n 0.2 340n 0.2 341n 0.6 380n 0.6 381n 1 420n 1 421n 0.4 540n 0.4 541n 0.8)
+* Every ci takes a full-scale rising step in samples 2 to 4 and a falling one in samples 5 to 7.
+vbus busset 0 pwl(0n 1 180n 1 181n 0.2 340n 0.2 341n 0.6 380n 0.6 381n 1 420n 1 421n 0.4 540n 0.4 541n 0.8)
 rbus busset busdrive 50
 xpn busdrive phi1e bus 0 sg13_lv_nmos w=5u l=0.13u ng=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u
 xpp busdrive phi1e_b bus vdd sg13_lv_pmos w=10u l=0.13u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u
@@ -47,8 +48,8 @@ xdpre3 preset3 prein3 vdd 0 sg13g2_buf_1
 xdpreb1 preset1_b preset1 vdd 0 sg13g2_inv_1
 xdpreb2 preset2_b preset2 vdd 0 sg13g2_inv_1
 xdpreb3 preset3_b preset3 vdd 0 sg13g2_inv_1
-vset1 set1 0 pwl(0n 0.2 90.5n 0.2 91.5n 1 210.5n 1 211.5n 0.26 290.5n 0.26 291.5n 0.2 330.5n 0.2 331.5n 0.6 370.5n 0.6 371.5n 1 410.5n 1 411.5n 0.2 450.5n 0.2 451.5n 0.4 530.5n 0.4 531.5n 0.6 570.5n 0.6 571.5n 0.8 650.5n 0.8 651.5n 1 690.5n 1 691.5n 0.8)
-vset2 set2 0 pwl(0n 0.2 140.5n 0.2 141.5n 1 260.5n 1 261.5n 0.26 300.5n 0.26 301.5n 0.2 340.5n 0.2 341.5n 0.6 380.5n 0.6 381.5n 1 420.5n 1 421.5n 0.4 460.5n 0.4 461.5n 0.2 500.5n 0.2 501.5n 0.4 540.5n 0.4 541.5n 0.8 580.5n 0.8 581.5n 0.6 620.5n 0.6 621.5n 0.8 700.5n 0.8 701.5n 1 740.5n 1 741.5n 0.8)
+vset1 set1 0 pwl(0n 0.2 90.5n 0.2 91.5n 1 210.5n 1 211.5n 0.2 330.5n 0.2 331.5n 0.6 370.5n 0.6 371.5n 1 410.5n 1 411.5n 0.2 450.5n 0.2 451.5n 0.4 530.5n 0.4 531.5n 0.6 570.5n 0.6 571.5n 0.8 650.5n 0.8 651.5n 1 690.5n 1 691.5n 0.8)
+vset2 set2 0 pwl(0n 0.2 140.5n 0.2 141.5n 1 260.5n 1 261.5n 0.2 340.5n 0.2 341.5n 0.6 380.5n 0.6 381.5n 1 420.5n 1 421.5n 0.4 460.5n 0.4 461.5n 0.2 500.5n 0.2 501.5n 0.4 540.5n 0.4 541.5n 0.8 580.5n 0.8 581.5n 0.6 620.5n 0.6 621.5n 0.8 700.5n 0.8 701.5n 1 740.5n 1 741.5n 0.8)
 vset3 set3 0 pwl(0n 0.2 190.5n 0.2 191.5n 1 310.5n 1 311.5n 0.2 350.5n 0.2 351.5n 0.6 390.5n 0.6 391.5n 1 430.5n 1 431.5n 0.4 510.5n 0.4 511.5n 0.2 550.5n 0.2 551.5n 0.8 630.5n 0.8 631.5n 0.6 670.5n 0.6 671.5n 0.8 750.5n 0.8 751.5n 1)
 rset1 set1 setdrive1 50
 rset2 set2 setdrive2 50
@@ -71,9 +72,9 @@ xshare bus ci1 ci2 ci3 phi1e phi2 phi2_b phi3 phi3_b phi4 phi4_b cireset vrefl v
 vsci1 bank1 ci1 0
 vsci2 bank2 ci2 0
 vsci3 bank3 ci3 0
-xci1 bank1 high zero zero zero zero zero high vdd 0 ennaf_cibank
-xci2 bank2 high zero zero zero zero zero high vdd 0 ennaf_cibank
-xci3 bank3 high zero zero zero zero zero high vdd 0 ennaf_cibank creduce=0.32p
+xci1 bank1 high zero zero zero zero zero high vrefl vdd 0 ennaf_cibank
+xci2 bank2 high zero zero zero zero zero high vrefl vdd 0 ennaf_cibank
+xci3 bank3 high zero zero zero zero zero high vrefl vdd 0 ennaf_cibank creduce=0.32p
 
 * ci3 load: mixer input and comparator input
 xmixer bank3 0 cap_cmim w=14.089u l=14.089u
@@ -96,14 +97,15 @@ xdpt1 pt1 pt1in vdd 0 sg13g2_buf_1
 xdpt2 pt2 pt2in vdd 0 sg13g2_buf_1
 xdpt3 pt3 pt3in vdd 0 sg13g2_buf_1
 xdpt4 pt4 pt4in vdd 0 sg13g2_buf_1
-xprobe probetop pr8 pr16 pt0 pt1 pt2 pt3 pt4 vdd 0 ennaf_cibank
+xprobe probetop pr8 pr16 pt0 pt1 pt2 pt3 pt4 vrefl vdd 0 ennaf_cibank
 
 * An unselected plate that leakage has pulled to ground, as after a long idle time.
 .ic v(xci1.bottom3)=0
 
 .option method=gear reltol=1e-4
 * The operating point fails at -20 c with nodes held only by off switches. 100 pa at 1 v
-* is far below any charge measured here.
+* is far below any charge measured here, but it adds about 4 na to the bank leakage, which
+* therefore reads high.
 .option rshunt=1e10
 
 .control
@@ -126,9 +128,45 @@ foreach ratio 4 8 16
     ac lin 1 1meg 1meg
     let c = imag(-i(vprobe)/v(probetop))/(2*pi*1e6)*1e12
     echo cbank_r{$ratio}_t{$trim}_pf = $&c
+    set cbank_r{$ratio}_t{$trim} = $&c
     destroy
   end
 end
+
+* leakage of one bank with its top at 1.0 v
+* Plots are destroyed between runs, so the worst cases are kept in variables.
+set bank_leak_na = 0
+set leak_r8_na = 0
+alter vprobe dc = 1.0
+foreach ratio 4 8 16
+  foreach trim 0 16 31
+    let r8 = 1.1*($ratio eq 8)
+    let r16 = 1.1*($ratio eq 16)
+    let msb = 1.1*($trim ge 16)
+    let lsb = 1.1*($trim eq 31)
+    alter vpr8 dc = $&r8
+    alter vpr16 dc = $&r16
+    alter vpt4 dc = $&msb
+    alter vpt0 dc = $&lsb
+    alter vpt1 dc = $&lsb
+    alter vpt2 dc = $&lsb
+    alter vpt3 dc = $&lsb
+    op
+    let leak = -i(vprobe)*1e9
+    echo leakage at ratio $ratio, trim $trim: $&leak na
+    if $ratio eq 8
+      let worst = max($leak_r8_na, leak)
+      set leak_r8_na = $&worst
+    end
+    if $ratio lt 16
+      let worst = max($bank_leak_na, leak)
+      set bank_leak_na = $&worst
+    end
+    destroy
+  end
+end
+alter vprobe dc = 0.6
+echo bank_leak_na = $bank_leak_na
 
 save bus bank1 bank2 bank3 ci1 ci2 ci3 vdd phi1e phi2 phi2_b phi3 phi3_b phi4 phi4_b
 save i(vsbus) i(vsci1) i(vsci2) i(vsci3)
@@ -174,6 +212,13 @@ end
 let pole_spread = pole_max - pole_min
 echo pole = $&pole_min
 echo pole_spread = $&pole_spread
+
+* full-scale shortfall of ci3 at ratio 8 from leakage alone
+* Each bank loses i*t/ci a sample, and the three shares settle ci3 (1 + 2a)/(1 - a) times
+* that below the bus.
+let droop = $leak_r8_na*1e-9*40e-9/($cbank_r8_t16*1e-12)
+let fullscale_low_mv = droop*(1 + 2*pole_min)/(1 - pole_min)*1e3
+echo fullscale_low_mv = $&fullscale_low_mv
 
 * net charge a share leaves on bus and ci in samples 8 to 10, negative when taken
 let s = 7
@@ -228,9 +273,10 @@ foreach level 0p2 0p6 1p0
   echo ron_{$level}_ohm = $&worst
 end
 
-* largest oxide voltage of the select and bootstrap devices
+* largest oxide voltage of the select and bootstrap devices, thin and thick oxide apart
 let vox = 0
 let vgb = 0
+let vox_thick = 0
 foreach p 2 3 4
   let k = $p - 1
   let gate = v(xshare.gate$&k)
@@ -269,15 +315,13 @@ foreach p 2 3 4
   let gd = vecmax(abs(on - control))
   let gs = vecmax(abs(on - v(vdd)))
   let gb = vecmax(abs(on - v(vdd)))
-  echo oxide xxp$&k: gd $&gd gs $&gs gb $&gb
-  let vox = max(vox, max(gd, gs))
-  let vgb = max(vgb, gb)
+  echo oxide xxp$&k, thick: gd $&gd gs $&gs gb $&gb
+  let vox_thick = max(vox_thick, max(max(gd, gs), gb))
   let gd = vecmax(abs(on - control))
   let gs = vecmax(abs(on - plate))
   let gb = vecmax(abs(on))
-  echo oxide xxk$&k: gd $&gd gs $&gs gb $&gb
-  let vox = max(vox, max(gd, gs))
-  let vgb = max(vgb, gb)
+  echo oxide xxk$&k, thick: gd $&gd gs $&gs gb $&gb
+  let vox_thick = max(vox_thick, max(max(gd, gs), gb))
   let gd = vecmax(abs(gate - control))
   let gs = vecmax(abs(gate - plate))
   let gb = vecmax(abs(gate))
@@ -311,6 +355,7 @@ foreach p 2 3 4
 end
 echo vox_max_v = $&vox
 echo vgb_max_v = $&vgb
+echo vox_thick_max_v = $&vox_thick
 .endc
 
 .end
