@@ -6,10 +6,12 @@ rsupply supply vdd 1
 vground vss 0 0
 vmeter vdd vdd_comparator 0
 
-* inp: +-100 mV and +-1 mV against vmid in the first six samples, then a slow ramp from -8 to +8 mV
-vinp input_source 0 pwl(0 {vmid-0.1} 45n {vmid-0.1} 45.1n {vmid+0.1} 85n {vmid+0.1} 85.1n {vmid+0.001}
+* inp: +-100 mV and +-1 mV against vmid in six samples
+vinp pattern_source 0 pwl(0 {vmid-0.1} 45n {vmid-0.1} 45.1n {vmid+0.1} 85n {vmid+0.1} 85.1n {vmid+0.001}
 + 125n {vmid+0.001} 125.1n {vmid-0.001} 165n {vmid-0.001} 165.1n {vmid+0.1} 205n {vmid+0.1} 205.1n {vmid-0.1}
-+ 245n {vmid-0.1} 245.1n {vmid-0.008} 250n {vmid-0.008} 6.65u {vmid+0.008})
++ 245n {vmid-0.1})
+* raised by the offset search, which strobes once from rest at each level
+vsearch input_source pattern_source 0
 rinp input_source input 50
 xhold input vss cap_cmim w=73u l=73u
 * zero-volt meter for the charge drawn from the 8 pF node
@@ -37,7 +39,7 @@ xload decision_load decision vdd vss sg13g2_buf_1
 .control
 set num_threads=1
 save phi1 decision inp input input_source mid_source vdd xdut.out_a xdut.out_b vkick#branch vmeter#branch
-tran 20p 6.65u
+tran 20p 245n
 
 meas tran supply_level find v(vdd) at=10n
 let half = supply_level/2
@@ -92,17 +94,52 @@ meas tran strobe_high max charge from=99n to=112n
 meas tran strobe_low min charge from=99n to=112n
 let kickback_strobe_mv = max(abs(strobe_high - charge_before), abs(strobe_low - charge_before))/8p*1e3
 
-* offset from the ramp: the input at the first strobe that decides high
-meas tran trip when v(decision)=$&half rise=1 td=250n
-meas tran trip_input find v(input_source) at=$&trip
-meas tran trip_mid find v(mid_source) at=$&trip
-let offset_mv = (trip_input - trip_mid)*1e3
-
 * idle current after a strobe held off by compare
 meas tran idle_current avg vmeter#branch from=90n to=99n
 let idle_na = idle_current*1e9
 
-print resolve_pos_ns resolve_neg_ns errors kickback_mv kickback_strobe_mv offset_mv idle_na
+print resolve_pos_ns resolve_neg_ns errors kickback_mv kickback_strobe_mv idle_na
+set half = "$&half"
+destroy all
+
+* offset: the input against vmid at which the first strobe from rest decides high
+* Each level is a fresh run up to the first strobe, so the latch and the held node start from rest
+* as they do after the long idle time ahead of a calibration compare.
+set lower = -0.025
+set upper = 0.025
+let shift = 0.1 + $lower
+alter vsearch dc = $&shift
+tran 20p 34n
+meas tran held_lower find v(decision) at=32n
+set held_lower = "$&held_lower"
+destroy all
+let shift = 0.1 + $upper
+alter vsearch dc = $&shift
+tran 20p 34n
+meas tran held_upper find v(decision) at=32n
+let bracketed = (held_upper gt $half) * ($held_lower lt $half)
+if bracketed
+  destroy all
+  repeat 11
+    let middle = ($lower + $upper)/2
+    set middle = "$&middle"
+    let shift = 0.1 + $middle
+    alter vsearch dc = $&shift
+    tran 20p 34n
+    meas tran held find v(decision) at=32n
+    if held > $half
+      set upper = $middle
+    else
+      set lower = $middle
+    end
+    destroy all
+  end
+  let offset_mv = ($lower + $upper)/2*1e3
+  print offset_mv
+else
+  echo offset outside -25 to +25 mV, so no offset figure
+end
+quit
 .endc
 
 .end

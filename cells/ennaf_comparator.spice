@@ -6,17 +6,18 @@ xstrobe strobe strobe_b vdd vss sg13g2_inv_2
 
 * input pair
 * pmos, because it matches in a third of the nmos gate area and its channel is barely formed
-* at 0.6 V, so the gates draw little charge when the tail turns on. 6.5 um2 each for 1.4 mV
-* offset sigma.
-xtail tail strobe_b vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
-xinput_p drain_a inp tail vdd sg13_lv_pmos w=13u l=0.5u ng=1 as=4.42p ad=4.42p ps=26.68u pd=26.68u
-xinput_n drain_b inn tail vdd sg13_lv_pmos w=13u l=0.5u ng=1 as=4.42p ad=4.42p ps=26.68u pd=26.68u
+* at 0.6 V, so the gates draw little charge when the tail turns on. 8 um2 each for 1.1 mV
+* offset sigma. The narrow tail keeps the pair near weak inversion, where its gain holds the
+* latch and the pair's length mismatch to about 0.7 mV together.
+xtail tail strobe_b vdd vdd sg13_lv_pmos w=0.75u l=0.13u ng=1 as=0.255p ad=0.255p ps=2.18u pd=2.18u
+xinput_p drain_a inp tail vdd sg13_lv_pmos w=16u l=0.5u ng=1 as=5.44p ad=5.44p ps=32.68u pd=32.68u
+xinput_n drain_b inn tail vdd sg13_lv_pmos w=16u l=0.5u ng=1 as=5.44p ad=5.44p ps=32.68u pd=32.68u
 
 * kickback cancellation
 * half-size channels on strobe_b, which empty as the strobe starts and offset part of the
 * charge that the input channels draw before the latch decides
-xcancel_p strobe_b inp strobe_b vdd sg13_lv_pmos w=6.5u l=0.5u ng=1 as=2.21p ad=2.21p ps=13.68u pd=13.68u
-xcancel_n strobe_b inn strobe_b vdd sg13_lv_pmos w=6.5u l=0.5u ng=1 as=2.21p ad=2.21p ps=13.68u pd=13.68u
+xcancel_p strobe_b inp strobe_b vdd sg13_lv_pmos w=8u l=0.5u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
+xcancel_n strobe_b inn strobe_b vdd sg13_lv_pmos w=8u l=0.5u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
 
 * regenerative latch
 * longer than minimum, so the latch adds little to the offset
