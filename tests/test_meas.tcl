@@ -129,6 +129,34 @@ set half [ennaf::share_noise 0.8 0.5e-12 27 10e6 25e6 0.4]
 check noise_capacitance {[near [expr {[dict get $half noise_dbc_hz] - [dict get $noise noise_dbc_hz]}] 3.01 0.02]}
 fails noise_bad_pole {ennaf::share_noise 1.2 1e-12 27 10e6 25e6 0.4}
 
+# noise script on capacitance tables: Cs 1 pF, Ci 4 pF in two banks and 4.4 pF in the other
+set noise_script [file join [file dirname [info script]] .. meas noise.tcl]
+proc noise_figure {output name} {
+    if {![regexp -line "^$name = (\\S+)$" $output -> value]} {
+        return nan
+    }
+    return $value
+}
+set env(SIGNOFF_TEMP) 27
+foreach table {noise_capacitance.txt noise_capacitance_swapped.txt} {
+    set output [exec tclsh $noise_script [file join $cases $table]]
+    check "noise_script_total_$table" {[near [noise_figure $output noise_dbc_hz] -158.96 0.02]}
+    check "noise_script_pole_$table" {[near [noise_figure $output pole] 0.8 1e-5]}
+    check "noise_script_ci_$table" {[near [noise_figure $output ci_pf] 4.0 1e-4]}
+}
+set output [exec tclsh $noise_script [file join $cases noise_capacitance.txt]]
+check noise_script_cs {[near [noise_figure $output cs_pf] 1.0 1e-4]}
+check noise_script_share3 {[near [noise_figure $output noise_share3_dbc_hz] -161.51 0.02]}
+set env(SIGNOFF_TEMP) 85
+set output [exec tclsh $noise_script [file join $cases noise_capacitance.txt]]
+check noise_script_temperature {[near [noise_figure $output noise_dbc_hz] -158.18 0.02]}
+set env(SIGNOFF_TEMP) 27
+foreach table {noise_missing_ci3.txt noise_garbled.txt noise_reset_on.txt noise_picofarads.txt no_such_table.txt} {
+    fails "noise_script_$table" {exec tclsh $noise_script [file join $cases $table]}
+}
+unset env(SIGNOFF_TEMP)
+fails noise_script_no_temperature {exec tclsh $noise_script [file join $cases noise_capacitance.txt]}
+
 # edges and interpolation
 set times {}
 set wave {}
@@ -180,6 +208,47 @@ check step_script_clocks {$clocks == 129}
 check step_script_trim {$trim == 22}
 check step_script_error {$error < 0.05}
 fails step_script_garbled {exec tclsh [file join [file dirname [info script]] .. meas step.tcl] [file join $cases garbled_table.txt]}
+
+# dnl bench script on a synthetic record: the mode-1 codes, one every 20 ns, with 512 set
+# 0.3 LSB high and 256 set 0.6 LSB low
+set codes {}
+for {set k 1} {$k < 32} {incr k} {
+    lappend codes [expr {32 * $k - 1}] [expr {32 * $k}]
+}
+lappend codes 0 1023 1 2 3 4 7 8 15 16
+set path [file join $scratch dnl.txt]
+set log [file join $scratch dnl_codes.txt]
+set channel [open $log w]
+puts $channel "time_ns code cireset"
+set index 0
+foreach code $codes {
+    puts $channel [format "%.3f %d 0" [expr {312.0 + 20.0 * $index}] $code]
+    incr index
+}
+close $channel
+set channel [open $path w]
+puts $channel "time v(sample) v(bus)"
+for {set n 0} {$n <= 1800} {incr n} {
+    set index [expr {int(floor(($n - 320) / 20.0))}]
+    set level 0.2
+    if {$index >= 0 && $index < [llength $codes]} {
+        set code [lindex $codes $index]
+        set error [expr {$code == 512 ? 0.3 : ($code == 256 ? -0.6 : 0.0)}]
+        set level [expr {0.264 + 0.0007 * ($code + $error)}]
+    }
+    puts $channel [format "%.4e %g %.7f" [expr {$n * 1e-9}] [expr {($n % 20) >= 12 ? 1.2 : 0.0}] $level]
+}
+close $channel
+set dnl_script [file join [file dirname [info script]] .. meas dnl.tcl]
+set output [exec tclsh $dnl_script $path $log]
+regexp {dnl_lsb = ([-0-9.e]+)} $output -> worst
+regexp {dnl_worst_code = (\d+)} $output -> worst_code
+regexp {dnl_msb_mean_lsb = ([-0-9.e]+)} $output -> mean
+check dnl_script_worst {[near $worst 0.6 0.002]}
+check dnl_script_code {$worst_code == 256}
+check dnl_script_mean {[near $mean [expr {-0.3 / 31}] 0.0005]}
+fails dnl_script_garbled {exec tclsh $dnl_script [file join $cases garbled_table.txt] $log}
+fails dnl_script_no_codes {exec tclsh $dnl_script $path [file join $cases no_such_table.txt]}
 
 puts "$passed passed, $failed failed"
 exit [expr {$failed > 0}]
