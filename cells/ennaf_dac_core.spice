@@ -146,14 +146,11 @@ xcl4_14 bridge plate_lsb4 cap_cmim w=4.4u l=4.4u
 xcl4_15 bridge plate_lsb4 cap_cmim w=4.4u l=4.4u
 
 * bridge
-* cb = cu + cpl/31 - cc = 29.74 + 17.3/31 - 0.05 = 30.25 fF, where cpl is 3 fF of wire and 14.3 fF of
-* the bridge precharge switch. The bottom plate faces the bus to keep its substrate load off the bridge.
-xcb bridge bus cap_cmim w=4.4u l=4.475u
-
-* estimated wire loads
-cbuswire bus vss 30f
-cbridgewire bridge vss 3f
-cbridgecouple bridge bus 0.05f
+* Sized on the extracted core for a mean DNL of zero over the msb transitions at typical. It covers
+* the wiring of the bridge node, the 14.3 fF that the bridge precharge switch adds inside its model,
+* and what coupling between plates leaves at the end of phase 1. The bottom plate is on the bridge,
+* where coupling to the plates beside it weighs 32 times less than on the bus.
+xcb bus bridge cap_cmim w=4.4u l=4.42u
 
 * precharge gate drive
 xgatein phi1e phi1e_b vdd vss sg13g2_inv_1

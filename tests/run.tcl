@@ -5,6 +5,7 @@ file mkdir [file join $root build tests]
 
 set suites [list \
     [list tclsh [file join $here test_meas.tcl]] \
+    [list tclsh [file join $here test_layout.tcl]] \
     [list sh -c "iverilog -g2012 -o build/tests/test_cal.vvp tests/test_cal.sv rtl/ennaf_cal.sv && vvp -n build/tests/test_cal.vvp"]]
 
 set passed 0
