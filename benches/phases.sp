@@ -37,12 +37,15 @@ let low = supply_level*0.1
 let high = supply_level*0.9
 
 * one sample from the first precharge after the ramp
+* A phase 1 may still be on at 400 ns, so every edge of phase 1 is taken from 1 ns before
+* the first phi1e rise after it.
 meas tran start1 when v(phi1e)=$&half rise=1 td=400n
-meas tran start1_b when v(phi1e_b)=$&half fall=1 td=400n
-meas tran rise1 when v(phi1)=$&half rise=1 td=400n
-meas tran end1e when v(phi1e)=$&half fall=1 td=400n
-meas tran end1e_b when v(phi1e_b)=$&half rise=1 td=400n
-meas tran end1 when v(phi1)=$&half fall=1 td=400n
+let from1 = start1 - 1e-9
+meas tran start1_b when v(phi1e_b)=$&half fall=1 td=$&from1
+meas tran rise1 when v(phi1)=$&half rise=1 td=$&from1
+meas tran end1e when v(phi1e)=$&half fall=1 td=$&from1
+meas tran end1e_b when v(phi1e_b)=$&half rise=1 td=$&from1
+meas tran end1 when v(phi1)=$&half fall=1 td=$&from1
 meas tran rise2 when v(phi2)=$&half rise=1 td=$&start1
 meas tran rise2_b when v(phi2_b)=$&half fall=1 td=$&start1
 meas tran fall2 when v(phi2)=$&half fall=1 td=$&start1
@@ -56,7 +59,7 @@ meas tran rise4_b when v(phi4_b)=$&half fall=1 td=$&start1
 meas tran fall4 when v(phi4)=$&half fall=1 td=$&start1
 meas tran fall4_b when v(phi4_b)=$&half rise=1 td=$&start1
 meas tran next1 when v(phi1e)=$&half rise=2 td=400n
-meas tran next1_b when v(phi1e_b)=$&half fall=2 td=400n
+meas tran next1_b when v(phi1e_b)=$&half fall=2 td=$&from1
 meas tran sample_rise when v(sample)=$&half rise=1 td=$&start1
 meas tran sample_next when v(sample)=$&half rise=2 td=$&start1
 

@@ -24,7 +24,7 @@ xdrive1 phi1 lead1 vdd vss sg13g2_inv_8
 
 * select phases
 * inv_2 gives 0.12 to 0.28 ns edges into 60 fF. The complement is driven from enable directly
-* and leads the true output by one small stage, so both polarities overlap for 8.4 ns or more.
+* and leads the true output by one small stage, so both polarities overlap for at least 8.36 ns.
 xinvert2 enable2_b enable2 vdd vss sg13g2_inv_1
 xdrive2 phi2 enable2_b vdd vss sg13g2_inv_2
 xdrive2_b phi2_b enable2 vdd vss sg13g2_inv_2
