@@ -175,3 +175,96 @@ Second review
      - Share bench, run with signoff sim at every corner, prints the gate
        voltage to drain, source and bulk of every device of the select gates
        (vox_max_v, vgb_max_v).
+
+Review of the whole circuit
+---------------------------
+
+After the whole circuit first worked at typical, its sign-off run was read
+for faults that the corners and the mismatch run would show.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 10 34 30 22
+
+   * - #
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - 16
+     - serious
+     - Runs voided by "time reversal in Icarus Shim VPI". Every d_cosim
+       instance had a delay of 1 ps, so each logic output cut an analog step
+       already taken to 0.33 ps, and a step that then failed took ngspice back
+       behind the Icarus time. The step run at fast_hot and 5 of the 30 DNL
+       runs were voided.
+     - Every d_cosim delay is 1 ns, longer than the largest analog step of
+       0.5 ns. The outputs are used 20 ns later.
+     - Rows cutoff, attenuation, calibration_time and function (step bench,
+       every corner) and dnl (30 samples), none voided.
+   * - 17
+     - serious
+     - Cutoff at fast_hot of 256.2 kHz against 252 kHz. An off bottom-plate
+       switch of 56 µm held the whole Ci voltage with its gate at 0 V and
+       leaked 354 nA a bank, so the step settled 5% low and the search read
+       the filter as slow.
+     - Every switch that holds a Ci voltage while off is cut to about 20 nA a
+       bank at fast_hot, and the weak tie of the unselected plates stays.
+     - Row bank_leakage of the project's own (share bench, every corner);
+       row cutoff (step bench, every corner); the crossed-corner run.
+   * - 18
+     - moderate
+     - Bootstrap devices of the select gates at 1.63 to 1.68 V across the
+       gate oxide against the 1.65 V that the kit allows for a 1.2 V MOS.
+     - The control devices of each bootstrap are thick oxide, which holds
+       every thin-oxide device at or under 1.55 V gate to source or drain at
+       every corner. Gate to bulk still reaches about 2.0 V while the channel
+       is inverted, and stays an open item.
+     - Row select_gate_oxide of the project's own (share bench, every
+       corner).
+   * - 19
+     - moderate
+     - The comparator offset takes 1.2% of the cutoff budget, but no row
+       held it over mismatch.
+     - A short offset bench over 30 fixed-seed mismatch samples.
+     - Row comparator_offset of the project's own (3 sigma within 6 mV).
+
+Review of the plan for the drawn core
+-------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 10 34 30 22
+
+   * - #
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - 20
+     - serious
+     - CI time. signoff runs a configuration's faults only after its other
+       checks, so the longest path is the slowest step run and then the
+       slowest fault. A fault aimed at a whole-circuit row would rerun it at
+       every corner and take CI past 120 minutes.
+     - Every fault is aimed at a row of minutes, the two configurations run
+       side by side, the step record ends 96 samples after done, and the DNL
+       and noise figures come from block runs.
+     - CI time printed by .ci/run; CPU minutes of each bench in the README.
+   * - 21
+     - serious
+     - Cb sized from a capacitance-only extraction. The 28 µm bridge
+       precharge switch puts about 14.3 fF on the bridge node inside its
+       device model, which the extraction does not report, so every MSB
+       transition would carry about +0.47 LSB.
+     - Cb is sized for a mean DNL of zero over the 31 MSB transitions of the
+       extracted core at typical, and checked at both extreme corners.
+     - Row core_dnl (extracted core, every corner); row dnl (30 samples); the
+       layout script prints the wiring part of CpL and Cc.
+   * - 22
+     - moderate
+     - A circuit fault planted in the core's schematic alone only fails LVS,
+       and Cb drawn equal to Cu moves the DNL by only 0.51 LSB, which passes.
+     - The circuit fault is planted in the schematic and the layout script
+       together, and moves the DNL well past 0.75 LSB.
+     - The circuit fault of the core's configuration, caught by core_dnl.

@@ -1,9 +1,8 @@
 Design failures
 ===============
 
-Each entry is a failure met while the first circuit was built at the typical
-corner and checked at the corners of the specification: what failed, the
-cause, and the fix.
+Each entry is a failure met while the circuit was built, checked at the
+corners of the specification and drawn: what failed, the cause, and the fix.
 
 DAC core and logic
 ------------------
@@ -62,6 +61,32 @@ Operating point at slow_cold in the share bench
    Nodes held only by off switches gave no operating point at -20 C. The bench
    sets rshunt to 1e10 ohm, which draws at most 100 pA.
 
+Longer bank switches leaked more
+   Lengthening the bottom-plate switches from 0.13 to 0.5 µm, to cut their
+   leakage, raised it from 3.1 to 22 nA/µm at ff 85 C, because the longer
+   device has the lower threshold. The switches are stacks of minimum length.
+
+Ci at Ci/Cs = 4 raised by the stacked switches
+   Two equal devices of twice the width in each stack raised Ci at Ci/Cs = 4
+   by 4.9% through the junction on the plate. The device at the plate is now
+   1.5 times and the one below 3 times the width of a single switch, which
+   leaves 4.4% (3.739 to 3.904 pF at fast_hot) and 1.5% at Ci/Cs = 8. The trim
+   takes it up at calibration.
+
+Stale bank capacitances with a weaker shunt
+   With rshunt at 1e11 ohm, to read less of the bench's shunt current in the
+   leakage figure, the AC operating point failed at slow_cold and the bench
+   printed the last good capacitance three times over. The shunt is back at
+   1e10 ohm, so bank_leak_na includes about 3.5 nA of it.
+
+Bootstrap control devices over the oxide limit
+   The control devices of each bootstrap (xxk, xxp) saw 1.63 to 1.68 V, over
+   the 1.65 V that the kit allows across a thin gate oxide. They are now thick
+   oxide. At 2 µm and 0.5 µm their overlap kicked the control node to
+   1.72 V, which put 1.77 V on xtop and xxn and took the injected charge at
+   1.0 V to -5.7 fC. At 0.3 µm and 0.15 µm every thin-oxide device stays at
+   or under 1.55 V and the thick ones under 1.63 V.
+
 Phase generator and comparator
 ------------------------------
 
@@ -73,7 +98,8 @@ phi1e lead of 0.296 ns
 
 Select-phase edges of 74 ps
    sg13g2_buf_4 drivers gave 74 ps edges at fast_hot. sg13g2_inv_2 gives 92 to
-   276 ps over the corners.
+   276 ps over the three corners of the specification, and 82 ps at ff, 1.26 V
+   and -20 C.
 
 Select phases of 8.32 ns
    Driving each complement from its true output cost about 0.2 ns of overlap.
@@ -94,6 +120,16 @@ Offset from the vmid source
    With only 50 ohm on inn against 8 pF on inp, the common-mode kick gave 1 to
    4 mV of offset. An 8 pF cap_cmim on inn inside the comparator balances the
    two inputs at Ci/Cs = 8.
+
+Comparator offset sigma of 2.48 mV
+   Over 30 fixed-seed mismatch samples the offset sigma was 2.48 mV (3 sigma
+   7.4 mV against the budget's 6 mV). The threshold mismatch of the pair
+   (1.36 mV on these seeds), its length mismatch and the latch's, referred
+   through a low pair gain, add up. A larger latch changed nothing (2.57 mV),
+   because its larger capacitance raised its weight as much. A pair of
+   8 µm² each with a 0.75 µm tail, which holds the pair near weak inversion,
+   gives 1.76 mV. Doubling the pair area instead gave 3.4 mV of kickback and
+   7.1 ns to resolve, and was rejected.
 
 Whole circuit and benches
 -------------------------
@@ -147,16 +183,51 @@ Whole bench ran twice
    quit.
 
 Runs voided by time reversal in the Icarus shim
-   The step run at fast_hot and 5 of the 30 DNL runs printed "time reversal in
-   Icarus Shim VPI" a few times: ngspice rejected a time step after it had
-   advanced the Icarus logic, which the shim cannot roll back. signoff voids a
-   run with any ngspice error, so those rows stay open. Not fixed yet.
+   The step run at fast_hot and 5 of the 30 DNL runs (seeds 2, 7, 20, 25 and
+   26) printed "time reversal in Icarus Shim VPI", and signoff voids a run
+   with any ngspice error. Every d_cosim instance had a delay of 1 ps, so each
+   logic output cut an analog step already taken to 0.33 ps, and when a later
+   step failed ngspice went back behind the Icarus time, which the shim cannot
+   undo. Every d_cosim delay is now 1 ns, longer than the largest analog step
+   of 0.5 ns. The outputs are used 20 ns later.
 
 Cutoff at fast_hot 7% high
    The step bench at fast_hot gave 256.2 kHz after calibration (trim code 13),
    against 243.0 kHz at typical (code 18) and 243.3 kHz at slow_cold (code 17).
-   The fitted pole is 0.8822 against 0.8871 at typical. The cause is not yet
-   analysed; the run is also one of the voided ones. First attempt.
+   The first attempt only recorded the miss. The step settled at 0.948 V
+   against 0.995 V at typical, so the output sat 5% low and the search read
+   the filter as slow. One bank at Ci/Cs = 8 with its top at 1.0 V drew 354 nA
+   at fast_hot: the weak tie held the unselected 8Cs segment's bottom plate at
+   the top plate's voltage, so its 56 µm minimum-length switch had 1.0 V
+   across it with its gate at 0 V. As the second attempt, every bottom-plate
+   switch is two NMOS in series whose middle node is held at vrefl while off,
+   so the device facing the plate has its gate 0.2 V below its source. The
+   share bench gives 11.2 nA a bank at fast_hot (bank_leak_na, worst of
+   Ci/Cs = 4 and 8, trim codes 0, 16 and 31, about 3.5 nA of it the bench's
+   shunt resistance) and a full-scale shortfall of 1.5 mV, and the step bench
+   at fast_hot now gives 244.5 kHz at trim code 12 (signoff sim, step bench,
+   schematic core). Returning the
+   plates to vrefl with one switch was simulated and rejected: ci3 then
+   follows the 24 mV kick that the bus precharge puts on vrefl early in phase
+   1, right at the comparator strobe.
+
+Phases bench read a phase 1 begun before its window
+   At ss, 1.14 V and 85 C the phases bench printed phase1_on_ns = -30.7 and
+   gap12_ns = 40.7, because phase 1 was still on at the start of its window at
+   400 ns, so the fall it took belonged to the phase before. Every edge of
+   phase 1 is now taken from 1 ns before the first phi1e rise after 400 ns,
+   which gives 9.34 ns and 0.73 ns there.
+
+Comparator bench of 3.5 minutes a run
+   The offset came from a 6.4 µs ramp at a 20 ps step, 3.5 minutes a run, too
+   long for 30 samples. A binary search with one strobe from rest a level, from
+   a ±25 mV bracket down to 24 µV, takes 18 s.
+
+Comparisons and vectors in the ngspice control language
+   The first drafts of the comparator search failed. Inside let, > is a
+   redirection (gt compares), and the vectors of a plot are gone after the
+   next tran, so values are carried from one run to the next in set
+   variables.
 
 Whole circuit far slower than planned
    A timed run of the whole circuit (the noise bench at typical, with its
@@ -165,3 +236,55 @@ Whole circuit far slower than planned
    400 time points a sample. Record lengths were set from it: the whole bench
    runs 198 samples and the DNL bench converts at 20 ns. CI takes well over
    the 30 minutes aimed at; its time is printed by .ci/run.
+
+Drawn DAC core
+--------------
+
+Compensation capacitor open in LVS
+   The bottom plate of the injection compensation capacitor was open, because
+   its Metal5 tab missed the via stack. The tab was widened.
+
+Minimum area, NBL and tap errors in DRC
+   Bare via landings broke the Metal1 to Metal3 minimum area, a 0.78 µm ntap
+   broke NBL.a, and a ptap lay over a kit cell's NMOS. Landings are now
+   0.45 µm pads, taps are 1 µm wide, and the tap was moved clear of the cell.
+
+Bridge node loaded with 26.8 fF
+   The first extraction put 26.8 fF from the bridge to ground. TopMetal1
+   strips crossing the gaps between units fringed into the substrate (about
+   37 aF/µm of edge), and a long wire ran to a distant switch. The units now
+   sit at a 6 µm pitch under sheets that cover their bottom plates, and the
+   switch sits next to the bridge sheet.
+
+Extracted DNL of 16.7 LSB
+   Bus wires (the bottom-plate lines of the bridge capacitor and the dummy,
+   and a bus pickup) ran beside plate tracks and coupled 5 to 10 fF onto the
+   bus. No bus wire now runs inside the array, both bus pickups run outside
+   the ring, and the bridge capacitor sits outside the array.
+
+LSB plate coupled to the bus
+   The edge of the lower bus sheet coupled 0.5 fF to the lsb4 plate tracks.
+   Grounded Metal5 now covers those tracks.
+
+Bridge capacitor and bus port in LVS
+   The bridge capacitor was first turned over in the layout only, and later
+   the bus label fell off its metal after rerouting. The schematic now has the
+   capacitor's top plate on the bus, as drawn, and the label was moved.
+
+DNL drifting with code at slow_cold
+   At slow_cold the DNL of the extracted core grew with code, up to 0.95 LSB in
+   one variant. Coupling between plate tracks kicks plates that their weak
+   drivers cannot restore within phase 1, and the part of that kick from MSB
+   to LSB plates changes with the code. The MSB tracks now sit together, each
+   long one beside a short one, the long tracks run on Metal2, the LSB tracks
+   are set apart, and the channel pitch is 1.05 µm.
+
+Metal3 notch and minimum area on the channel tracks
+   Via landings on the tracks themselves made notches, and short tracks broke
+   the minimum area. No landing pad sits on a track, and every track is at
+   least 0.6 µm long.
+
+Models configuration DNL of 0.32 to 0.51 LSB
+   With Cb sized on the extraction, the schematic core without its wiring
+   gave 0.32 to 0.51 LSB over two samples. The models configuration now
+   simulates the extracted core too.
