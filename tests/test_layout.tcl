@@ -1,28 +1,6 @@
 # layout measurements against extractions with known answers
-set passed 0
-set failed 0
-set cases [file join [file dirname [info script]] cases]
+source [file join [file dirname [info script]] checks.tcl]
 set script [file join [file dirname [info script]] .. layout parasitics.tcl]
-
-proc check {name condition} {
-    global passed failed
-    if {[uplevel 1 [list expr $condition]]} {
-        incr passed
-    } else {
-        incr failed
-        puts "FAIL $name: $condition"
-    }
-}
-
-proc fails {name script} {
-    global passed failed
-    if {[catch {uplevel 1 $script}]} {
-        incr passed
-    } else {
-        incr failed
-        puts "FAIL $name: no error"
-    }
-}
 
 # cpl counts every net but the bus and the lsb plates, cc the bus in either order
 set output [exec tclsh $script [file join $cases extracted_bridge.spice]]

@@ -1,31 +1,9 @@
 # measurement code against signals with known answers
 source [file join [file dirname [info script]] .. meas ennaf_meas.tcl]
 
-set passed 0
-set failed 0
-set cases [file join [file dirname [info script]] cases]
+source [file join [file dirname [info script]] checks.tcl]
 set scratch [file join [pwd] build tests]
 file mkdir $scratch
-
-proc check {name condition} {
-    global passed failed
-    if {[uplevel 1 [list expr $condition]]} {
-        incr passed
-    } else {
-        incr failed
-        puts "FAIL $name: $condition"
-    }
-}
-
-proc fails {name script} {
-    global passed failed
-    if {[catch {uplevel 1 $script}]} {
-        incr passed
-    } else {
-        incr failed
-        puts "FAIL $name: no error"
-    }
-}
 
 proc near {value expected tolerance} {
     expr {abs($value - $expected) <= $tolerance}
