@@ -17,8 +17,8 @@ III).
 Ennaf has no feedback amplifier and no self-biased block, so it has no loop
 stability or bias start-up to show. The phase generator is a Johnson counter
 without reset whose four states are all legal. Its start-up from a supply ramp
-is shown by the whole, step and noise benches, which ramp vdd from 0 V in
-200 ns and start the 100 MHz clock at 300 ns.
+is shown by the whole and step benches, which ramp vdd from 0 V in 200 ns and
+start the 100 MHz clock at 300 ns.
 
 ## Block diagram
 
@@ -39,39 +39,81 @@ is shown by the whole, step and noise benches, which ramp vdd from 0 V in
 
 ## Results
 
-Every figure below comes from the schematic, with estimated wire loads, in one
-`signoff run` of the whole configuration from a clean clone (the run of the
-commit that first set the logic bridges to one threshold). The step figures
-were measured again from that run's waveforms after the sample rate was taken
-from the record itself. The noise figure at slow_cold comes from
-`signoff sim signoff/ennaf.toml noise --corner slow_cold` after its bench was
-given an operating point. Nothing is extracted yet, and the model does not
-exist yet.
+Every figure below comes from one clean-clone run of `.ci/run` on the commit
+that dropped the open item of the stretch row, which ran `signoff run` on both
+configurations (CI run of 63 minutes, 3763 s, on 8 cores). ennaf_dac_core is
+simulated from its extracted layout (capacitance only) in both
+configurations, and every other block from its schematic with estimated wire
+loads. The model does not exist yet.
 
-| Figure | Limit | Value | Corner | Source |
+| Figure | Limit | typical | slow_cold | fast_hot | Source |
+|---|---|---|---|---|---|
+| cutoff after calibration | 228 to 252 kHz | 244.4 kHz | 241.5 kHz | 244.2 kHz | step bench, extracted core |
+| trim code after calibration | | 19 | 20 | 20 | step bench, extracted core |
+| attenuation at 2.4 MHz | at least 38 dB | 42.7 dB | 43.2 dB | 42.6 dB | step bench, extracted core |
+| calibration time | at most 200 sample clocks | 130 | 130 | 130 | step bench with ennaf_cal, extracted core |
+| fit error of the step | at most 4 LSB | 0.53 LSB | 1.10 LSB | 0.43 LSB | step bench, extracted core |
+| fit error of ramp, steps and sine | at most 4 LSB | 1.15 LSB | | | whole bench, extracted core |
+| power with a full-swing sine | at most 300 µW | 90.5 µW | | | whole bench, extracted core |
+| DNL untrimmed, 30 mismatch samples | at most 0.75 LSB | 0.303 LSB, worst sample | | | dnl bench, extracted core |
+| DNL of the core alone, no mismatch | at most 0.75 LSB | 0.145 LSB | 0.277 LSB | 0.160 LSB | dnl bench, analog configuration, extracted core |
+| noise at 10 MHz, Ci/Cs = 4 | at most -152 dBc/Hz | -159.3 dBc/Hz | -160.5 dBc/Hz | -158.2 dBc/Hz | kT/C estimate from block capacitances, noise bench, extracted core |
+| bank leakage at 1.0 V (own row) | at most 20 nA | 4.3 nA | 3.9 nA | 11.2 nA | share bench, schematic |
+| select-gate oxide, thin devices (own row) | at most 1.65 V | 1.47 V | 1.38 V | 1.55 V | share bench, schematic |
+| comparator offset, 30 mismatch samples (own row) | within ±6 mV, mean ± 3 sigma | -5.13 to +5.42 mV | | | comparator bench, schematic |
+| peak of bus and bridge node | vrefh + 0.1 V (plan) | 1.031 / 1.032 V | | | whole bench, extracted core |
+| DRC, LVS of ennaf_dac_core | zero errors, match | clean, 148 devices and 42 ports match | | | analog configuration, 25,884 µm² |
+| model cutoff against transistors | within 3% | not built | | | |
+| SFDR to 12.5 MHz (stretch) | at least 60 dBc | not built | | | |
+| logic bench, reset test, flow | | not built | | | |
+
+Both planted faults of the core are caught in that run: the drive lines of
+LSB weights 8 and 16 exchanged in the schematic and the layout script give
+15.97 to 16.20 LSB on core_dnl, and driver slots drawn 1.4 µm apart fail DRC.
+Results of the crossed corners and of the calibrated cutoff over mismatch,
+which run outside CI, are in doc/sweeps.rst.
+
+The whole circuit costs about 8 to 11 s a sample on one core. The time of each
+bench in the same CI run is the wall time of its single-threaded ngspice runs,
+with up to ten runs sharing the 8 cores, so it reads somewhat above CPU time.
+
+| Bench | Configuration | Runs | Minutes, all runs | Minutes, longest run |
 |---|---|---|---|---|
-| cutoff after calibration | 228 to 252 kHz | 243.0 / 243.3 / 256.2 kHz (unmet) | typical / slow_cold / fast_hot | schematic, step bench |
-| attenuation at 2.4 MHz | at least 38 dB | 42.6 / 42.6 / 40.3 dB | typical / slow_cold / fast_hot | schematic, step bench |
-| calibration time | at most 200 sample clocks | 130 | every corner | schematic and ennaf_cal, step bench |
-| fit error of the step | at most 4 LSB | 0.74 / 1.45 / 3.48 LSB | typical / slow_cold / fast_hot | schematic, step bench |
-| fit error of ramp, steps and sine | at most 4 LSB | 1.40 LSB | typical | schematic, whole bench |
-| power with a full-swing sine | at most 300 µW | 77.1 µW | typical | schematic, whole bench |
-| DNL untrimmed | at most 0.75 LSB | 0.335 LSB, worst of 30 samples | typical, mismatch | schematic, dnl bench |
-| noise at 10 MHz, Ci/Cs = 4 | at most -152 dBc/Hz | -159.1 / -160.3 / -157.8 dBc/Hz | typical / slow_cold / fast_hot | kT/C estimate from simulated capacitances, noise bench |
-| peak of bus and bridge node | vrefh + 0.1 V (plan) | 1.040 / 1.041 V | typical | schematic, whole bench |
-| model cutoff against transistors | within 3% | not built | | |
-| SFDR to 12.5 MHz (stretch) | at least 60 dBc | not built | | |
-| logic bench, reset test, flow | | not built | | |
+| step, about 240 samples | ennaf | 3 corners | 140 | 48.5 (slow_cold) |
+| whole, 195 samples | ennaf | typical | 43 | 43 |
+| dnl, core with its drive buffers and the select gates | ennaf | 30 samples | 59 | 2.5 |
+| noise, block capacitances | ennaf | 3 corners | 0.6 | 0.2 |
+| share | ennaf | 3 corners | 14 | 5.1 |
+| comparator offset | ennaf | 30 samples | 12 | 0.6 |
+| dnl on the extracted core | ennaf_dac_core | 3 corners | 7 | 2.4 |
+| DRC, LVS, extraction and the two faults | ennaf_dac_core | | 7.5 | |
 
-The step run at fast_hot and 5 of the 30 DNL runs are voided by ngspice's
-"time reversal in Icarus Shim VPI" errors, so their rows stay open in
-`signoff/pending`. Their values above are read from the same runs' waveforms.
-The cutoff at fast_hot lands 7% above the ideal 239.1 kHz and is the one
-figure that is unmet.
+The longest path of CI is the whole bench, which starts after the DNL samples
+and ends about 60 minutes into the run. `.ci/run` prints its own time.
 
-The whole circuit costs about 17 to 21 s a sample on one core (about 900 PSP
-transistors and 400 time points a sample). The step bench runs about 258
-samples and the whole bench 198, so the sign-off takes over an hour on 8 cores.
+## Layout
+
+![ennaf_dac_core](doc/layout.png)
+
+`layout/ennaf_dac_core.py` draws the core in KLayout from the kit's SG13_dev
+PCells, placed one at a time. The 64 unit places form an 8 × 8 array of
+4.4 µm MIM units at a 6 µm pitch inside a ring of dummies. The middle four rows
+hold the 31 LSB units, and the outer four rows the 31 MSB units and a dummy,
+each MSB unit point-symmetric to the one before it, so every pair of
+thermometer units shares its centroid. The bridge capacitor sits just below the
+LSB rows, outside the array, and its place among them is left empty, because a
+bus or bridge plate inside the array coupled 5 to 7 fF to the plates beside it.
+The MSB dummy is a grounded Metal5 plate with no capacitor. One TopMetal1
+sheet joins the top plates of each bus half and one those of the bridge. The
+unit drivers sit in a row below the array, with the LSB drivers as parallel
+copies of the MSB driver, and the bridge precharge switch sits in the gap to
+the right of the array.
+
+`make parasitics` prints the wiring of the bridge node from the extraction:
+CpL of 12.6 fF (0.42 Cu) against the plan's 0.2 Cu, and Cc of 0.44 fF, most of
+it the bridge capacitor's own fringe. Cb (4.4 × 4.42 µm) is sized on the
+extracted core for a mean DNL of zero over the 31 MSB transitions at typical,
+and the mean is -0.12 LSB at slow_cold and +0.01 LSB at fast_hot.
 
 ## Ports
 
@@ -123,8 +165,8 @@ sample later and keeps the trim.
 
 The project needs these tools on the PATH: `signoff` (the sign-off command of
 the workplace), ngspice 45 with Icarus Verilog's `ivlng` co-simulation library,
-Icarus Verilog 13, Tcl 8.6 and GNU make, with the IHP SG13G2 kit under
-`$PDK_ROOT`. Only a `signoff run` whose last line is `SIGNOFF PASS` is signed
+Icarus Verilog 13, KLayout 0.30 with the kit's SG13_dev PCells, Tcl 8.6 and
+GNU make, with the IHP SG13G2 kit under `$PDK_ROOT`. Only a `signoff run` whose last line is `SIGNOFF PASS` is signed
 off. `SIGNOFF OPEN` means that every failure is on the list of open items in
 `signoff/pending`.
 
@@ -136,8 +178,17 @@ The tests, as CI runs them:
 
     make test
 
-`make signoff` runs the sign-off of every row at every corner, and `.ci/run`
-does all of it from a clean clone.
+`make signoff` runs the sign-off of both configurations, every row at every
+corner, and `.ci/run` does all of it from a clean clone, with the two
+configurations side by side.
+
+| Target | What it does |
+|---|---|
+| `make layout` | draws ennaf_dac_core into build/layout/ennaf_dac_core.gds |
+| `make parasitics` | extracts the core and prints the wiring part of CpL and Cc |
+| `make doc/layout.png` | draws the layout picture |
+| `make crossed` | the block benches at the crossed corners, outside CI |
+| `make cutoff-mismatch` | the step bench at typical over 8 mismatch samples, outside CI |
 
 ## Files
 
@@ -147,6 +198,8 @@ does all of it from a clean clone.
 | rtl/ | ennaf_cal and its d_cosim wrapper |
 | benches/ | ngspice decks, and the Icarus code source that the benches clock with sample |
 | meas/ | Tcl measurements that run after the decks |
-| tests/ | tests of the measurements and of ennaf_cal; cases in tests/cases |
-| signoff/ | the sign-off configuration, the locked limits and the open items |
-| doc/ | the design review table and the design failures |
+| tests/ | tests of the measurements and of ennaf_cal; cases in tests/cases, planted faults in tests/faults |
+| layout/ | the layout script of ennaf_dac_core, its extraction figures and its picture |
+| signoff/ | the two sign-off configurations, the locked limits and the open items |
+| sweeps/ | configurations of the crossed corners and the mismatch sweep, outside CI |
+| doc/ | the design review table, the design failures, the sweeps and the layout picture |
