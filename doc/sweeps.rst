@@ -190,6 +190,47 @@ Calibrated cutoff over mismatch
 -------------------------------
 
 ``make cutoff-mismatch`` runs the step bench at typical over 8 fixed-seed
-mismatch samples and prints the cutoff and trim code of each. It takes about
-35 CPU minutes a sample. It has not been run yet, and stays in the open items
-(cutoff_mismatch).
+mismatch samples and prints the cutoff and trim code of each. It was run once
+on the committed design (signoff sim, 4 cores, about 50 minutes a sample with
+the machine shared). The cutoff stays inside 228 to 252 kHz in every sample,
+with a spread (sigma 1.51 kHz) that the trim code follows.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Sample
+     - Cutoff (kHz)
+     - Trim code
+     - Fit error of the step (LSB)
+   * - 1
+     - 244.23
+     - 19
+     - 0.59
+   * - 2
+     - 244.39
+     - 19
+     - 0.64
+   * - 3
+     - 246.02
+     - 18
+     - 0.47
+   * - 4
+     - 242.73
+     - 20
+     - 0.52
+   * - 5
+     - 242.77
+     - 20
+     - 0.55
+   * - 6
+     - 241.18
+     - 21
+     - 0.49
+   * - 7
+     - 242.62
+     - 20
+     - 0.59
+   * - 8
+     - 244.53
+     - 19
+     - 0.56

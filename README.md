@@ -71,7 +71,9 @@ Both planted faults of the core are caught in that run: the drive lines of
 LSB weights 8 and 16 exchanged in the schematic and the layout script give
 15.97 to 16.20 LSB on core_dnl, and driver slots drawn 1.4 µm apart fail DRC.
 Results of the crossed corners and of the calibrated cutoff over mismatch,
-which run outside CI, are in doc/sweeps.rst.
+which run outside CI, are in doc/sweeps.rst. Over 8 mismatch samples at
+typical the calibrated cutoff is 241.2 to 246.0 kHz at trim codes 18 to 21
+(make cutoff-mismatch, extracted core).
 
 The whole circuit costs about 8 to 11 s a sample on one core. The time of each
 bench in the same CI run is the wall time of its single-threaded ngspice runs,
