@@ -39,12 +39,15 @@ start the 100 MHz clock at 300 ns.
 
 ## Results
 
-Every figure below comes from one clean-clone run of `.ci/run` on the commit
+Every figure below comes from the clean-clone run of `.ci/run` on the commit
 that dropped the open item of the stretch row, which ran `signoff run` on both
-configurations (CI run of 63 minutes, 3763 s, on 8 cores). ennaf_dac_core is
-simulated from its extracted layout (capacitance only) in both
-configurations, and every other block from its schematic with estimated wire
-loads. The model does not exist yet.
+configurations and gave SIGNOFF OPEN for ennaf and SIGNOFF PASS for
+ennaf_dac_core. It took 5155 s on 8 cores, four of which also ran the
+mismatch sweep. The run before it, on the same circuits with the machine to
+itself, gave the same figures in 3763 s. ennaf_dac_core is simulated from its
+extracted layout (capacitance only) in both configurations, and every other
+block from its schematic with estimated wire loads. The model does not exist
+yet.
 
 | Figure | Limit | typical | slow_cold | fast_hot | Source |
 |---|---|---|---|---|---|
@@ -76,7 +79,7 @@ typical the calibrated cutoff is 241.2 to 246.0 kHz at trim codes 18 to 21
 (make cutoff-mismatch, extracted core).
 
 The whole circuit costs about 8 to 11 s a sample on one core. The time of each
-bench in the same CI run is the wall time of its single-threaded ngspice runs,
+bench in the 3763 s CI run is the wall time of its single-threaded ngspice runs,
 with up to ten runs sharing the 8 cores, so it reads somewhat above CPU time.
 
 | Bench | Configuration | Runs | Minutes, all runs | Minutes, longest run |
