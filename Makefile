@@ -5,7 +5,7 @@ RTL := $(BUILD)/rtl
 
 VVP := $(RTL)/ennaf_cal_cosim.vvp $(RTL)/codes_whole.vvp $(RTL)/codes_dnl.vvp $(RTL)/codes_full.vvp
 
-.PHONY: all rtl test whole crossed cutoff-mismatch signoff lock ci clean
+.PHONY: all rtl test whole crossed cutoff-mismatch flow model signoff lock ci clean
 
 all: rtl
 
@@ -43,6 +43,14 @@ crossed: layout
 cutoff-mismatch: rtl layout
 	$(SIGNOFF) sim sweeps/ennaf_cutoff_mismatch.toml step --corner typical --samples 8 -j $(JOBS) --out $(BUILD)/cutoff-mismatch
 
+# the real-number model alone at typical, with the parameters of a recorded block run
+model:
+	tclsh model/model_bench.tcl recorded $(BUILD)/model
+
+# ennaf_cal through the kit's OpenROAD flow, timed slow and fast
+flow:
+	tclsh flow/flow.tcl $(BUILD)/flow
+
 lock:
 	$(SIGNOFF) lock
 
@@ -56,13 +64,16 @@ clean:
 	rm -rf $(BUILD)
 
 # drawn DAC core
-KLAYOUT_ENV := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
+# the kit's PCell library writes each preprocessed module to a fixed name in the temp folder and
+# deletes it, so two KLayout runs at once (faults in parallel copies) need temp folders of their own
+KLAYOUT_TMP := $(abspath $(BUILD))/layout/tmp
+KLAYOUT_ENV := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout TMPDIR=$(KLAYOUT_TMP)
 
 .PHONY: layout
 layout: $(BUILD)/layout/ennaf_dac_core.gds
 
 $(BUILD)/layout/ennaf_dac_core.gds: layout/ennaf_dac_core.py
-	mkdir -p $(@D)
+	mkdir -p $(@D) $(KLAYOUT_TMP)
 	$(KLAYOUT_ENV) ENNAF_GDS=$@ klayout -zz -r $<
 
 # bridge-node wiring from the extraction (CpL to every net but the lsb plates, Cc to the bus)
@@ -71,6 +82,16 @@ parasitics: layout
 	$(SIGNOFF) extract signoff/ennaf_dac_core.toml ennaf_dac_core
 	tclsh layout/parasitics.tcl
 
+# plots of the datasheet from a CI build folder and an sfdr record, named by their runs
+PLOT_CI ?= $(BUILD)
+PLOT_CI_LABEL ?= CI run
+PLOT_SFDR ?= $(BUILD)/signoff/ennaf/spec/sfdr/typical/sfdr_record.txt
+PLOT_SFDR_LABEL ?= sfdr bench at typical
+.PHONY: plots
+plots:
+	tclsh doc/plots.tcl --ci $(PLOT_CI) --ci-label "$(PLOT_CI_LABEL)" --sfdr $(PLOT_SFDR) --sfdr-label "$(PLOT_SFDR_LABEL)"
+
 # layout picture for the documentation
 doc/layout.png: layout/picture.py $(BUILD)/layout/ennaf_dac_core.gds
+	mkdir -p $(KLAYOUT_TMP)
 	$(KLAYOUT_ENV) ENNAF_GDS=$(BUILD)/layout/ennaf_dac_core.gds ENNAF_PNG=$@ klayout -zz -r $<

@@ -67,8 +67,9 @@ First review
      - Trim or ratio changed on the edge where cireset rises, which drives a
        floating bottom plate to -0.74 V.
      - ennaf_cal changes trim and ratio one sample after it raises cireset.
-     - tests/test_cal.sv checks every trim and ratio change against the reset
-       already in force; step bench at every corner.
+     - tests/test_cal.sv and row logic_bench check every trim and ratio
+       change against a cireset already in force, except the return to trim
+       16 and Ci/Cs = 8 that rst_n forces at once; step bench at every corner.
    * - 6
      - moderate
      - cireset released on the edge that starts the first share, which drains
@@ -83,9 +84,10 @@ First review
        Icarus and d_cosim.
      - rst_n and start added; in reset cireset is high, cal and compare low,
        trim 16.
-     - tests/test_cal.sv (known outputs after the first clock in reset); the
-       step bench starts from reset. The reset test of the logic_reset row is
-       pending.
+     - Row logic_reset (reset test in Icarus from power-up, no unknown output
+       after the first sample edge), which must fail with the range register
+       left out of the reset (fault register_out_of_reset); the step bench
+       starts from reset.
    * - 8
      - moderate
      - CPU time: the whole bench, not the step bench, is the longest run, and
@@ -106,14 +108,18 @@ First review
      - The DAC equation gave vrefh - 0.72 mV at code 1023.
      - Vbus = vrefh - 0.8 V·g·(1023 - code)/1023 with
        g = (1023/32)Cu/((1023/32)Cu + Cbus).
-     - Row model_cutoff, pending until the model exists; dac_block bench
-       prints the bus level at codes 0, 1023 and between.
+     - The model sets the bus with this form and every unit its own weight;
+       row model_cutoff (model bench, every corner); dac_block bench prints
+       the bus level at codes 0, 1023 and between.
    * - 11
      - minor
      - A stuck-low decision ends the search at code 0 or 1, and lowering by 2
        wraps to code 30 or 31.
      - The correction saturates at code 0 and raises range.
-     - tests/test_cal.sv (search thresholds 0, 1 and 31 with range).
+     - tests/test_cal.sv (search thresholds 0, 1 and 31 with range); row
+       logic_bench (decision stuck low, searches that end at 0 and 1), which
+       fails with the correction left unsaturated (fault
+       correction_unsaturated).
 
 Second review
 -------------
@@ -229,8 +235,8 @@ for faults that the corners and the mismatch run would show.
      - A short offset bench over 30 fixed-seed mismatch samples.
      - Row comparator_offset of the project's own (3 sigma within 6 mV).
 
-Review of the plan for the drawn core
--------------------------------------
+Review of the plan for the drawn core and the model
+---------------------------------------------------
 
 .. list-table::
    :header-rows: 1
@@ -268,3 +274,23 @@ Review of the plan for the drawn core
      - The circuit fault is planted in the schematic and the layout script
        together, and moves the DNL well past 0.75 LSB.
      - The circuit fault of the core's configuration, caught by core_dnl.
+   * - 23
+     - serious
+     - Model agreement. ennaf_share puts about 45 fF on the bus (three
+       charge-return capacitors and three off select gates), which neither
+       the DAC core nor a bank holds, and ci3 carries the mixer and
+       comparator. A model built from the core and a plain bank reads the
+       cutoff 3% to 4% off the transistors.
+     - The model bench takes Cs on the bus with the share network attached,
+       and every Ci from its own bank with its own load, at every ratio and
+       trim code.
+     - Row model_cutoff (model bench, every corner).
+   * - 24
+     - serious
+     - The model fault cannot fail the model row, because a slip in a block
+       that feeds the model moves model and transistors together.
+     - A calibration bench runs the block runs and the model calibrated by
+       ennaf_cal, and holds the model's calibrated cutoff to 228 to 252 kHz
+       in a row of the project's own.
+     - Fault segment_drawn_small (second 4 Cs segment of every bank drawn
+       38.4 µm square), caught by row calibrated_model_cutoff.

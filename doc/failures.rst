@@ -288,3 +288,44 @@ Models configuration DNL of 0.32 to 0.51 LSB
    With Cb sized on the extraction, the schematic core without its wiring
    gave 0.32 to 0.51 LSB over two samples. The models configuration now
    simulates the extracted core too.
+
+Model and its block runs
+------------------------
+
+Ci read 89 fF high at typical
+   The first bank run read Ci at Ci/Cs = 4 as 3.870 pF alone and 4.041 pF with
+   all three banks probed at once. The reset register of ennaf_share has no
+   reset pin, and the operating point found it set by direct iteration at
+   typical, so the channels of the 20 µm reset switches counted on every ci.
+   Gmin stepping from zero (option noopiter) finds it clear at every corner
+   (3.781 pF), each bank is now probed alone while the others are held, and the
+   run fails if the reset is on in any of its 288 points.
+
+Bank values cut in two by ngspice notes
+   ngspice writes its notes on gmin stepping to stderr, and with both streams
+   in one file a note landed in the middle of a printed capacitance, which the
+   driver rejected. stdout and stderr now go to separate files, and both are
+   searched for errors.
+
+Calibration logic and flow
+--------------------------
+
+Fault build failed in CI
+   The layout fault driver_pitch failed to build in one CI run with "No such
+   file or directory: /tmp/via_stack_code_pre.py". The kit's PCell library
+   writes each preprocessed module to a fixed name in the temp folder and
+   deletes it after loading, so two KLayout runs at once (the two core faults
+   are built in parallel copies) removed each other's file. Every KLayout run
+   of the Makefile now has a temp folder of its own under build/.
+
+Routing four minutes long
+   With the platform's own tracks, ennaf_cal took 4 min 5 s through the flow,
+   134 s of it in detailed routing, because the tracks miss the cells' grid.
+   Tracks at 0.48 µm and 0.42 µm on Metal1 to Metal5 and a global-routing layer
+   adjustment of 0.3 bring the run to about 2 minutes.
+
+Hold slack read at one corner
+   With no corner list the flow timed and repaired typical only and reported
+   0.136 ns of hold slack, while the same layout had 0.073 ns at the fast
+   corner. The flow now times and repairs the slow and fast corners together,
+   and a hook in its final report writes the slack of each corner.

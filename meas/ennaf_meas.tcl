@@ -1,4 +1,7 @@
 package require Tcl 8.6
+package require math::linearalgebra
+package require math::optimize
+package require math::fourier
 
 namespace eval ennaf {}
 
@@ -110,54 +113,18 @@ proc ennaf::three_pole {pole inputs {state 0.0}} {
     return $outputs
 }
 
-# least squares by normal equations, with partial pivoting
+# least squares by singular value decomposition; columns hold the basis functions
 proc ennaf::least_squares {columns targets} {
-    set size [llength $columns]
-    for {set i 0} {$i < $size} {incr i} {
-        set row {}
-        for {set j 0} {$j < $size} {incr j} {
-            set sum 0.0
-            foreach x [lindex $columns $i] y [lindex $columns $j] {
-                set sum [expr {$sum + $x * $y}]
-            }
-            lappend row $sum
-        }
-        set sum 0.0
-        foreach x [lindex $columns $i] y $targets {
-            set sum [expr {$sum + $x * $y}]
-        }
-        lappend row $sum
-        lappend matrix $row
+    set design [math::linearalgebra::transpose $columns]
+    lassign [math::linearalgebra::determineSVD $design] left singular right
+    set largest [tcl::mathfunc::max {*}$singular]
+    if {[tcl::mathfunc::min {*}$singular] <= 1e-12 * $largest} {
+        ennaf::fail "singular fit"
     }
-    for {set k 0} {$k < $size} {incr k} {
-        set pivot $k
-        for {set i [expr {$k + 1}]} {$i < $size} {incr i} {
-            if {abs([lindex $matrix $i $k]) > abs([lindex $matrix $pivot $k])} {
-                set pivot $i
-            }
-        }
-        if {abs([lindex $matrix $pivot $k]) < 1e-300} {
-            ennaf::fail "singular fit"
-        }
-        set swap [lindex $matrix $k]
-        lset matrix $k [lindex $matrix $pivot]
-        lset matrix $pivot $swap
-        for {set i [expr {$k + 1}]} {$i < $size} {incr i} {
-            set factor [expr {[lindex $matrix $i $k] / [lindex $matrix $k $k]}]
-            for {set j $k} {$j <= $size} {incr j} {
-                lset matrix $i $j [expr {[lindex $matrix $i $j] - $factor * [lindex $matrix $k $j]}]
-            }
-        }
-    }
-    set solution [lrepeat $size 0.0]
-    for {set i [expr {$size - 1}]} {$i >= 0} {incr i -1} {
-        set sum [lindex $matrix $i $size]
-        for {set j [expr {$i + 1}]} {$j < $size} {incr j} {
-            set sum [expr {$sum - [lindex $matrix $i $j] * [lindex $solution $j]}]
-        }
-        lset solution $i [expr {$sum / [lindex $matrix $i $i]}]
-    }
-    return $solution
+    set projected [math::linearalgebra::matmul [math::linearalgebra::transpose $left] $targets]
+    return [math::linearalgebra::matmul $right [lmap value $projected scale $singular {
+        expr {$value / $scale}
+    }]]
 }
 
 # output = offset + gain * recursion(codes) + start * recursion(zero input, states at 1)
@@ -188,32 +155,18 @@ proc ennaf::fit_at_pole {pole codes outputs with_start} {
         rms [expr {sqrt($squares / $count)}] worst $worst]
 }
 
-# pole by golden-section search of the rms error; worst error in LSB of the fitted gain
+# pole by Brent's search of the rms error; worst error in LSB of the fitted gain
 proc ennaf::fit_three_pole {codes outputs {with_start 1} {low 0.5} {high 0.995}} {
     if {[llength $codes] != [llength $outputs] || [llength $outputs] < 8} {
         ennaf::fail "fit needs equal code and output records of 8 or more samples"
     }
-    set ratio [expr {(sqrt(5.0) - 1.0) / 2.0}]
-    set a [expr {$high - $ratio * ($high - $low)}]
-    set b [expr {$low + $ratio * ($high - $low)}]
-    set fa [dict get [ennaf::fit_at_pole $a $codes $outputs $with_start] rms]
-    set fb [dict get [ennaf::fit_at_pole $b $codes $outputs $with_start] rms]
-    for {set i 0} {$i < 60} {incr i} {
-        if {$fa < $fb} {
-            set high $b
-            set b $a
-            set fb $fa
-            set a [expr {$high - $ratio * ($high - $low)}]
-            set fa [dict get [ennaf::fit_at_pole $a $codes $outputs $with_start] rms]
-        } else {
-            set low $a
-            set a $b
-            set fa $fb
-            set b [expr {$low + $ratio * ($high - $low)}]
-            set fb [dict get [ennaf::fit_at_pole $b $codes $outputs $with_start] rms]
-        }
-    }
-    set fit [ennaf::fit_at_pole [expr {($low + $high) / 2.0}] $codes $outputs $with_start]
+    set rms {{codes outputs with_start pole} {
+        dict get [ennaf::fit_at_pole $pole $codes $outputs $with_start] rms
+    }}
+    # tighter than tcllib's default tolerance, which moves error_lsb in its fourth decimal
+    lassign [math::optimize::min_bound_1d [list apply $rms $codes $outputs $with_start] $low $high \
+        -relerror 1e-9 -abserror 1e-12] pole
+    set fit [ennaf::fit_at_pole $pole $codes $outputs $with_start]
     set gain [dict get $fit gain]
     if {$gain <= 0} {
         ennaf::fail "fitted gain $gain is not positive"
@@ -401,4 +354,142 @@ proc ennaf::aligned_fit {inputs outputs} {
         }
     }
     return $best
+}
+
+# one value a line
+proc ennaf::read_record {path} {
+    if {![file readable $path]} {
+        ennaf::fail "no record $path"
+    }
+    set channel [open $path r]
+    set values {}
+    set row 0
+    while {[gets $channel line] >= 0} {
+        incr row
+        set value [string trim $line]
+        if {$value eq ""} continue
+        if {![regexp {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$} $value]
+                || abs(double($value)) > 1e300} {
+            close $channel
+            ennaf::fail "$path line $row: '$line' is no number"
+        }
+        lappend values $value
+    }
+    close $channel
+    if {[llength $values] == 0} {
+        ennaf::fail "$path holds no data"
+    }
+    return $values
+}
+
+# cosine-sum windows in their periodic form, so a coherent tone stays within its main lobe
+namespace eval ennaf {
+    variable windows {
+        blackman_harris {0.35875 0.48829 0.14128 0.01168}
+    }
+}
+
+# a window of K terms has its main lobe within K bins of the tone
+proc ennaf::lobe_bins {name} {
+    variable windows
+    if {![dict exists $windows $name]} {
+        ennaf::fail "no window $name"
+    }
+    return [llength [dict get $windows $name]]
+}
+
+proc ennaf::window {name count} {
+    variable windows
+    ennaf::lobe_bins $name
+    set step [expr {2.0 * acos(-1.0) / $count}]
+    set weights {}
+    for {set n 0} {$n < $count} {incr n} {
+        set weight 0.0
+        set term 0
+        foreach coefficient [dict get $windows $name] {
+            set sign [expr {$term % 2 ? -1.0 : 1.0}]
+            set weight [expr {$weight + $sign * $coefficient * cos($term * $step * $n)}]
+            incr term
+        }
+        lappend weights $weight
+    }
+    return $weights
+}
+
+# one-sided power spectrum, scaled so that the bins of a tone's main lobe sum to its mean square
+proc ennaf::spectrum {record {window blackman_harris}} {
+    set count [llength $record]
+
+    # tcllib's dft falls back to a plain O(N^2) transform at other lengths, about a minute at 8000
+    if {$count < 64 || ($count & ($count - 1)) != 0} {
+        ennaf::fail "record of $count samples is not a power of two of 64 or more"
+    }
+    set weights [ennaf::window $window $count]
+    set energy 0.0
+    foreach weight $weights {
+        set energy [expr {$energy + $weight * $weight}]
+    }
+    set transform [math::fourier::dft [lmap value $record weight $weights {expr {$value * $weight}}]]
+
+    set half [expr {$count / 2}]
+    set powers {}
+    set bin 0
+    foreach term [lrange $transform 0 $half] {
+        lassign $term real imaginary
+        set sides [expr {$bin == 0 || $bin == $half ? 1.0 : 2.0}]
+        lappend powers [expr {$sides * ($real * $real + $imaginary * $imaginary) / ($count * $energy)}]
+        incr bin
+    }
+    return $powers
+}
+
+# power over the main lobe around a bin, counting only the flagged bins
+proc ennaf::lobe_power {powers flags center lobe} {
+    set last [expr {[llength $powers] - 1}]
+    set sum 0.0
+    for {set bin [expr {max(0, $center - $lobe)}]} {$bin <= min($last, $center + $lobe)} {incr bin} {
+        if {[lindex $flags $bin]} {
+            set sum [expr {$sum + [lindex $powers $bin]}]
+        }
+    }
+    return $sum
+}
+
+# carrier against the largest spur up to half the sample rate, each over its main lobe; DC and its
+# leakage count for neither
+proc ennaf::sfdr {record {window blackman_harris}} {
+    set powers [ennaf::spectrum $record $window]
+    set lobe [ennaf::lobe_bins $window]
+    set last [expr {[llength $powers] - 1}]
+
+    # carrier
+    set tone_bin [expr {$lobe + 1}]
+    for {set bin $tone_bin} {$bin <= $last} {incr bin} {
+        if {[lindex $powers $bin] > [lindex $powers $tone_bin]} {
+            set tone_bin $bin
+        }
+    }
+    set above_dc {}
+    set spur_bins {}
+    for {set bin 0} {$bin <= $last} {incr bin} {
+        lappend above_dc [expr {$bin > $lobe}]
+        lappend spur_bins [expr {$bin > $lobe && abs($bin - $tone_bin) > $lobe}]
+    }
+    set tone_power [ennaf::lobe_power $powers $above_dc $tone_bin $lobe]
+    if {$tone_power <= 0} {
+        ennaf::fail "no carrier in the record"
+    }
+
+    # largest spur
+    set spur_bin {}
+    for {set bin 0} {$bin <= $last} {incr bin} {
+        if {[lindex $spur_bins $bin] && ($spur_bin eq {} || [lindex $powers $bin] > [lindex $powers $spur_bin])} {
+            set spur_bin $bin
+        }
+    }
+
+    # an exact synthetic record can leave every spur bin at zero, so the spur is floored 300 dB down
+    set spur_power [expr {max([ennaf::lobe_power $powers $spur_bins $spur_bin $lobe], 1e-30 * $tone_power)}]
+    return [dict create sfdr_dbc [expr {10.0 * log10($tone_power / $spur_power)}] tone_bin $tone_bin \
+        spur_bin $spur_bin tone_power $tone_power spur_power $spur_power]
 }

@@ -6,6 +6,10 @@ file mkdir [file join $root build tests]
 set suites [list \
     [list tclsh [file join $here test_meas.tcl]] \
     [list tclsh [file join $here test_layout.tcl]] \
+    [list tclsh [file join $here test_logic.tcl]] \
+    [list tclsh [file join $here test_flow.tcl]] \
+    [list tclsh [file join $here test_model.tcl]] \
+    [list tclsh [file join $here test_plots.tcl]] \
     [list sh -c "iverilog -g2012 -o build/tests/test_cal.vvp tests/test_cal.sv rtl/ennaf_cal.sv && vvp -n build/tests/test_cal.vvp"]]
 
 set passed 0

@@ -59,6 +59,10 @@ set step [step_response [expr {8.0 / 9.0}] 128]
 set fit [ennaf::fit_three_pole [concat 0 [lrepeat 128 1023]] $step 0]
 check fit_step_pole {[near [dict get $fit pole] [expr {8.0 / 9.0}] 1e-6]}
 check fit_step_lsb {[near [dict get $fit gain] [expr {0.8 / 1023}] 1e-9]}
+fails fit_constant_codes {ennaf::fit_three_pole [lrepeat 64 700] [lrepeat 64 0.6]}
+set line [ennaf::least_squares {{1 1 1} {0 1 2}} {1 3 5}]
+check least_squares_line {[near [lindex $line 0] 1.0 1e-12] && [near [lindex $line 1] 2.0 1e-12]}
+fails least_squares_collinear {ennaf::least_squares {{1 1 1 1} {2 2 2 2.000000000001}} {1 2 3 4}}
 
 # DNL, worst of two errors in both orders
 proc levels {errors} {
@@ -227,6 +231,118 @@ check dnl_script_code {$worst_code == 256}
 check dnl_script_mean {[near $mean [expr {-0.3 / 31}] 0.0005]}
 fails dnl_script_garbled {exec tclsh $dnl_script [file join $cases garbled_table.txt] $log}
 fails dnl_script_no_codes {exec tclsh $dnl_script $path [file join $cases no_such_table.txt]}
+
+# spectrum and SFDR on coherent records; tones as triples of bin, amplitude and phase
+proc tone_record {count tones {offset 0.6}} {
+    set record {}
+    set step [expr {2.0 * acos(-1.0) / $count}]
+    for {set n 0} {$n < $count} {incr n} {
+        set value $offset
+        foreach {bin amplitude phase} $tones {
+            set value [expr {$value + $amplitude * sin($step * $bin * $n + $phase)}]
+        }
+        lappend record $value
+    }
+    return $record
+}
+proc band {powers first last} {
+    set sum 0.0
+    foreach power [lrange $powers $first $last] {
+        set sum [expr {$sum + $power}]
+    }
+    return $sum
+}
+proc fails_saying {name pattern script} {
+    global passed failed
+    if {[catch {uplevel 1 $script} message] && [string match -nocase $pattern $message]} {
+        incr passed
+    } else {
+        incr failed
+        puts "FAIL $name: no error matching '$pattern'"
+    }
+}
+
+set weights [ennaf::window blackman_harris 1024]
+check window_ends {[near [lindex $weights 0] 6e-5 1e-9]}
+check window_middle {[near [lindex $weights 512] 1.0 1e-9]}
+check window_mean {[near [expr {[band $weights 0 end] / 1024}] 0.35875 1e-9]}
+fails window_unknown {ennaf::window kaiser 1024}
+
+set powers [ennaf::spectrum [tone_record 1024 {37 0.4 0.3}]]
+check spectrum_bins {[llength $powers] == 513}
+check spectrum_tone_power {[near [band $powers 33 41] 0.08 1e-9]}
+check spectrum_dc_power {[near [band $powers 0 4] 0.36 1e-9]}
+fails spectrum_length {ennaf::spectrum [tone_record 1000 {37 0.4 0.3}]}
+fails spectrum_short {ennaf::spectrum [tone_record 32 {5 0.4 0.3}]}
+
+set result [ennaf::sfdr [tone_record 1024 {37 0.4 0.3}]]
+check sfdr_pure {[dict get $result sfdr_dbc] > 200}
+check sfdr_pure_tone {[dict get $result tone_bin] == 37}
+check sfdr_tone_power {[near [dict get $result tone_power] 0.08 1e-9]}
+set result [ennaf::sfdr [tone_record 1024 {37 0.4 0.3 111 0.4e-3 1.0}]]
+check sfdr_harmonic {[near [dict get $result sfdr_dbc] 60.0 0.5]}
+check sfdr_harmonic_bin {[dict get $result spur_bin] == 111}
+set result [ennaf::sfdr [tone_record 1024 {37 0.4 0.3 555 0.4e-3 1.0}]]
+check sfdr_folded {[near [dict get $result sfdr_dbc] 60.0 0.5]}
+check sfdr_folded_bin {[dict get $result spur_bin] == 469}
+foreach {first second} {200 300 300 200} {
+    set result [ennaf::sfdr [tone_record 1024 [list 37 0.4 0.3 $first 0.4e-3 0.5 $second 0.2e-3 2.0]]]
+    check "sfdr_larger_spur_$first" {[near [dict get $result sfdr_dbc] 60.0 0.5]}
+    check "sfdr_larger_bin_$first" {[dict get $result spur_bin] == $first}
+}
+set result [ennaf::sfdr [tone_record 1024 {37 0.01 0.3 111 0.1e-3 1.0} 5.0]]
+check sfdr_small_tone_on_dc {[dict get $result tone_bin] == 37 && [near [dict get $result sfdr_dbc] 40.0 0.5]}
+# a tone on bin 6 shares bins 2 to 4 with DC, which count for neither
+set result [ennaf::sfdr [tone_record 1024 {6 0.4 0.3}]]
+check sfdr_tone_near_dc {[dict get $result tone_bin] == 6 && [near [dict get $result tone_power] 0.0784 0.0002]}
+
+# half a bin off: the window holds the leakage near -90 dBc
+set result [ennaf::sfdr [tone_record 1024 {37.5 0.4 0.3}]]
+check sfdr_window_leakage {[dict get $result sfdr_dbc] > 85 && [dict get $result sfdr_dbc] < 100}
+check sfdr_window_power {[near [dict get $result tone_power] 0.08 1e-4]}
+
+fails record_missing {ennaf::read_record [file join $cases no_such_record.txt]}
+fails_saying record_garbled {*line 4*} {ennaf::read_record [file join $cases record_garbled.txt]}
+fails_saying record_empty {*no data*} {ennaf::read_record [file join $cases empty_record.txt]}
+set path [file join $scratch record_overflow.txt]
+set channel [open $path w]
+puts $channel "0.6\n1e400\n0.6"
+close $channel
+fails_saying record_overflow {*line 2*} {ennaf::read_record $path}
+
+# sfdr bench script on 8192 samples: tone on bin 10, second harmonic at -66 dBc, third at -72 dBc
+proc write_record {path values {garbled {}}} {
+    set channel [open $path w]
+    set row 0
+    foreach value $values {
+        incr row
+        puts $channel [expr {$row == $garbled ? "0.6x" : [format %.12f $value]}]
+    }
+    close $channel
+}
+set sfdr_script [file join [file dirname [info script]] .. meas sfdr.tcl]
+set folder [file join $scratch sfdr]
+file mkdir $folder
+set record [tone_record 8192 {10 0.4 0.3 20 0.2e-3 1.0 30 0.1e-3 2.0}]
+write_record [file join $folder sfdr_record.txt] $record
+set env(SIGNOFF_DIR) $folder
+set output [exec tclsh $sfdr_script]
+unset env(SIGNOFF_DIR)
+check sfdr_script_dbc {[near [noise_figure $output sfdr_dbc] 66.02 0.5]}
+check sfdr_script_tone {[noise_figure $output tone_bin] == 10}
+check sfdr_script_spur {[noise_figure $output spur_bin] == 20}
+check sfdr_script_khz {[near [noise_figure $output spur_khz] 61.035 0.001]}
+check sfdr_script_amplitude {[near [noise_figure $output tone_mv] 400.0 0.01]}
+set path [file join $scratch sfdr_short.txt]
+write_record $path [lrange $record 0 7999]
+fails_saying sfdr_script_length {*8000 samples*} {exec tclsh $sfdr_script $path}
+write_record $path [lrange $record 0 4095]
+fails_saying sfdr_script_half {*4096 samples*} {exec tclsh $sfdr_script $path}
+set path [file join $scratch sfdr_garbled.txt]
+write_record $path $record 4000
+fails_saying sfdr_script_garbled {*line 4000*} {exec tclsh $sfdr_script $path}
+fails sfdr_script_missing {exec tclsh $sfdr_script [file join $cases no_such_record.txt]}
+fails sfdr_script_no_record {exec tclsh $sfdr_script}
 
 puts "$passed passed, $failed failed"
 exit [expr {$failed > 0}]

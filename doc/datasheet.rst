@@ -1,0 +1,476 @@
+Ennaf datasheet
+===============
+
+Ennaf is a charge-domain transmit DAC with built-in reconstruction filtering for
+the baseband of a narrowband IoT transmitter on IHP SG13G2. A 10-bit bridge
+capacitor DAC of about 1 pF takes the code in the first of four 10 ns phases of
+each 25 MS/s sample, and its charge is then shared in turn with three
+integrating capacitors Ci. Each share is a pole a = Ci/(Ci + Cs), so the third
+capacitor, which is the output, carries the code through a 25 MHz hold and
+three equal real poles. At Ci/Cs = 8 the cutoff is 240 kHz. An on-chip
+calibration trims every Ci against the parasitics on the DAC side, which holds
+the cutoff within 228 to 252 kHz over process, supply and temperature. Ci/Cs
+of 4 and 16 give about 480 kHz and 120 kHz with the same trim code.
+
+Ennaf has no amplifier, no bias current and no feedback loop. Its static
+current is leakage, and its power follows the clock and the code.
+
+Block diagram
+-------------
+
+::
+
+   clk --> ennaf_phases --phi1e, phi1--> ennaf_dac_logic --dmb, dlb--> ennaf_dac_core --bus--+
+             |  |   sample               ^ msb[30:0] lsb[4:0]         31 + 31 units, bridge  |
+             |  +--phi2..phi4--+         | cal calhigh                precharge to vrefh     |
+             |                 v                                                              |
+             |           ennaf_share <------------------------------------------------------+
+             |           ci1    ci2    ci3 = out --> mixer input, 0.3 pF
+             |            |      |      |
+             |      ennaf_cibank x3     +--> ennaf_comparator <-- vmid
+             |      ratio8 ratio16 trim[4:0]       | decision
+             v                                     v
+          sample -------------------------> ennaf_cal (SystemVerilog)
+                  rst_n start ratio8_req ratio16_req --> trim cal calhigh cireset compare done range ratio8 ratio16
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 80
+
+   * - Block
+     - Contents
+   * - ennaf_dac_core
+     - 31 MSB units and LSB units of weight 16, 8, 4, 2 and 1 of one 4.4 µm
+       MIM unit, the bridge capacitor, a ring of dummies, the bottom-plate
+       drivers between vrefh and vrefl, and the precharge of bus and bridge
+       node to vrefh. Drawn.
+   * - ennaf_dac_logic
+     - input buffers of the 36 code lines, the calibration override and the
+       phase-1 gating into the drive lines
+   * - ennaf_share
+     - bootstrapped select gates from the bus to ci1, ci2 and ci3, the reset
+       switches from each Ci to vrefl, and the cireset register
+   * - ennaf_cibank
+     - one Ci: segments of 4 Cs, 4 Cs and 8 Cs selected at their bottom
+       plates, each with its own 5-bit trim
+   * - ennaf_phases
+     - clock buffer, Johnson counter, decode, non-overlap and phase drivers
+   * - ennaf_comparator
+     - StrongARM latch with an SR latch, strobed in phase 1
+   * - ennaf_cal
+     - calibration logic, synthesisable SystemVerilog
+
+Ports
+-----
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 12 66
+
+   * - Port
+     - Direction
+     - Description
+   * - vdd, vss
+     - supply
+     - 1.14 to 1.26 V
+   * - vrefh, vrefl
+     - input
+     - 1.0 V and 0.2 V references, each decoupled on chip by 10 pF
+   * - vmid
+     - input
+     - 0.6 V comparator threshold
+   * - clk
+     - input
+     - 100 MHz clock
+   * - msb0 to msb30
+     - input
+     - thermometer code of the five MSBs
+   * - lsb0 to lsb4
+     - input
+     - binary LSBs
+   * - ratio8, ratio16
+     - input
+     - Ci/Cs of 4 (neither), 8 or 16, from ennaf_cal
+   * - trim0 to trim4
+     - input
+     - common Ci trim, from ennaf_cal
+   * - cal, calhigh
+     - input
+     - cal replaces every code bit with calhigh
+   * - cireset
+     - input
+     - holds every Ci at vrefl, taken on the rising edge of phi1e
+   * - compare
+     - input
+     - strobes the comparator in the next phase 1
+   * - sample
+     - output
+     - 25 MHz sample clock, rising at the start of phase 3
+   * - decision
+     - output
+     - latched comparator result, high when out is above vmid
+   * - out
+     - output
+     - filtered output, the node of the third Ci, for a mixer input of
+       0.3 pF
+
+.. list-table:: ennaf_cal
+   :header-rows: 1
+   :widths: 22 12 66
+
+   * - Port
+     - Direction
+     - Description
+   * - sample
+     - input
+     - clock, 25 MHz
+   * - rst_n
+     - input
+     - asynchronous reset, active low, released on a sample edge
+   * - start
+     - input
+     - starts a calibration; taken only while no calibration or ratio change
+       is running
+   * - decision
+     - input
+     - comparator result
+   * - ratio8_req, ratio16_req
+     - input
+     - requested Ci/Cs; ratio16_req wins over ratio8_req
+   * - trim[4:0]
+     - output
+     - trim code, 16 in reset
+   * - cal, calhigh, cireset, compare
+     - output
+     - DAC override, Ci reset and comparator strobe
+   * - done
+     - output
+     - high once the trim is final
+   * - range
+     - output
+     - the correction saturated at code 0 or the search ended at code 31
+   * - ratio8, ratio16
+     - output
+     - Ci/Cs applied to the banks
+
+Operation
+---------
+
+Each sample has four phases of 10 ns, made from the 100 MHz clock.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 25 75
+
+   * - Interval
+     - Action
+   * - start of phase 1
+     - phi1e closes the precharge of bus and bridge node to vrefh, and phi1
+       follows at least 0.3 ns later
+   * - phase 1
+     - each unit bottom plate moves to vrefl where its bit is 1 and to vrefh
+       where it is 0
+   * - end of phase 1
+     - the precharge opens first, then every bottom plate returns to vrefl,
+       which leaves the bus at vrefh - 0.8 V·g·(1023 - code)/1023
+   * - phase 2
+     - bus shares with ci1
+   * - phase 3
+     - bus shares with ci2; sample rises
+   * - phase 4
+     - bus shares with ci3, which is out
+
+g is the share of the DAC array in the bus capacitance, so code 1023 lands on
+vrefh whatever the bus parasitic. Code lines and the outputs of ennaf_cal
+change on the rising edge of sample and are used in the following phase 1,
+which gives them 20 ns of setup and 10 ns of hold. Non-overlap gaps are at
+least 0.3 ns at every corner.
+
+Calibration
+~~~~~~~~~~~
+
+A calibration starts on the release of rst_n or on start, and always runs at
+Ci/Cs = 8. For each trim bit from the MSB down, ennaf_cal raises cireset with
+cal high and calhigh low, sets the bit one sample later, releases cireset with
+calhigh high one sample after that, and strobes the comparator after the 22nd
+share into ci3. A decision above vmid means the filter is too fast, so the bit
+stays set. The ideal step response crosses vmid between the 21st and 22nd
+share, so the search lands near Ci/Cs = 8.10. The result is lowered by two
+trim steps (-1.5% of Ci), saturating at code 0 with range raised, and applied
+in a final reset together with the requested ratio, after which done rises.
+Five trials of 25 samples and the final reset take 130 sample clocks from the
+release of rst_n. The output is at vrefl while cireset is high.
+
+Ratio change and reset
+~~~~~~~~~~~~~~~~~~~~~~
+
+A change of ratio8_req or ratio16_req after done raises cireset, moves the
+ratio one sample later and keeps the trim, so the filter restarts from vrefl at
+the new Ci/Cs. A change during a calibration is applied in its final reset.
+Ratio and trim move only in a sample whose reset is already in force, with one
+exception: rst_n returns trim to 16 and Ci/Cs to 8 at once, as cireset rises,
+and the banks are reset from the next phase 1. The calibration that follows
+the release of rst_n begins with a reset of every Ci. A start during a
+calibration or a ratio change is not taken.
+
+Electrical characteristics
+--------------------------
+
+Every row is met at every corner of the specification: typical (tt, 1.2 V,
+27 C), slow_cold (ss, 1.14 V, -20 C, MIM and resistors wcs) and fast_hot (ff,
+1.26 V, 85 C, bcs). The transistor figures come from the clean-clone CI run of
+commit eafe78c, whose circuits are the ones described here. ennaf_dac_core is
+simulated from its extracted layout (capacitance only) and every other block
+from its schematic with estimated wire loads. The model figures come from the
+model, calibration and sfdr benches run on their own at each corner with
+``signoff sim`` (named below), on the blocks of that commit.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 25 14 11 11 11 28
+
+   * - Figure
+     - Limit
+     - typical
+     - slow_cold
+     - fast_hot
+     - Source and run
+   * - cutoff after calibration, Ci/Cs = 8
+     - 228 to 252 kHz
+     - 244.4 kHz
+     - 241.5 kHz
+     - 244.2 kHz
+     - step bench, CI eafe78c
+   * - trim code after calibration
+     -
+     - 19
+     - 20
+     - 20
+     - step bench, CI eafe78c
+   * - attenuation at 2.4 MHz against 10 kHz
+     - at least 38 dB
+     - 42.7 dB
+     - 43.2 dB
+     - 42.6 dB
+     - step bench, CI eafe78c
+   * - calibration time
+     - at most 200 sample clocks
+     - 130
+     - 130
+     - 130
+     - step bench with ennaf_cal, CI eafe78c
+   * - step against the fitted three-pole recursion
+     - at most 4 LSB
+     - 0.53 LSB
+     - 1.10 LSB
+     - 0.43 LSB
+     - step bench, CI eafe78c
+   * - ramp, steps and sine against the recursion
+     - at most 4 LSB
+     - 1.15 LSB
+     -
+     -
+     - whole bench, CI eafe78c
+   * - power, full-swing sine
+     - at most 300 µW
+     - 90.5 µW
+     -
+     -
+     - whole bench, CI eafe78c
+   * - DNL untrimmed, 30 mismatch samples
+     - at most 0.75 LSB
+     - 0.303 LSB
+     -
+     -
+     - dnl bench, CI eafe78c
+   * - DNL of the core alone
+     - at most 0.75 LSB
+     - 0.145 LSB
+     - 0.277 LSB
+     - 0.160 LSB
+     - dnl bench, analog configuration, CI eafe78c
+   * - noise at 10 MHz, Ci/Cs = 4, 0.4 V tone
+     - at most -152 dBc/Hz
+     - -159.3 dBc/Hz
+     - -160.5 dBc/Hz
+     - -158.2 dBc/Hz
+     - kT/C from block capacitances, noise bench, CI eafe78c
+   * - model cutoff against transistors, trim 16
+     - within 3%
+     - @MODEL_TYPICAL@
+     - @MODEL_SLOW@
+     - @MODEL_FAST@
+     - model bench (model and its block runs against a 96-sample transistor
+       step), @MODEL_RUN@
+   * - model cutoff after calibration (own row)
+     - 228 to 252 kHz
+     - @CAL_TYPICAL@
+     - @CAL_SLOW@
+     - @CAL_FAST@
+     - calibration bench (block runs and the model with ennaf_cal),
+       @MODEL_RUN@
+   * - SFDR to 12.5 MHz, 30.5 kHz tone (stretch)
+     - at least 60 dBc
+     - @SFDR@
+     -
+     -
+     - sfdr bench, model with MIM mismatch, @SFDR_RUN@
+   * - bank leakage at 1.0 V (own row)
+     - at most 20 nA
+     - 4.3 nA
+     - 3.9 nA
+     - 11.2 nA
+     - share bench, schematic, CI eafe78c
+   * - select-gate oxide, thin devices (own row)
+     - at most 1.65 V
+     - 1.47 V
+     - 1.38 V
+     - 1.55 V
+     - share bench, schematic, CI eafe78c
+   * - comparator offset, 30 mismatch samples (own row)
+     - within ±6 mV, mean ± 3 sigma
+     - -5.13 to +5.42 mV
+     -
+     -
+     - comparator bench, schematic, CI eafe78c
+   * - logic bench failures
+     - 0
+     - 0 of 1,174 checks
+     -
+     -
+     - logic bench, Icarus, @LOGIC_RUN@
+   * - unknown outputs after reset
+     - 0
+     - 0
+     -
+     -
+     - reset test, Icarus, @LOGIC_RUN@
+   * - setup slack, slow and fast with 5% derate
+     - at least 0 ns
+     - 7.886 ns
+     -
+     -
+     - flow bench, routed ennaf_cal, @FLOW_RUN@
+   * - hold slack, slow and fast with 5% derate
+     - at least 0 ns
+     - 0.136 ns
+     -
+     -
+     - flow bench, routed ennaf_cal, @FLOW_RUN@
+   * - routing DRC violations
+     - 0
+     - 0
+     -
+     -
+     - flow bench, @FLOW_RUN@
+
+Power and the limits of the specification at the typical corner only (power,
+the whole-circuit function, the logic and the flow) are given there alone. The
+model's cutoff at trim code 16 is compared with the transistors at the same
+corner and code. The model reads the transistors' step about @MODEL_BIAS@.
+
+.. figure:: step_corners.png
+
+   Calibrated step at Ci/Cs = 8 at the three corners, from the step bench of
+   the CI run of commit eafe78c (extracted core, other blocks schematic), with
+   the ideal three-pole response at a = 8/9.
+
+.. figure:: filter_response.png
+
+   Magnitude response of the model at Ci/Cs = 4, 8 and 16 and trim code 16,
+   from the DTFT of the first difference of a full-scale step, with the
+   committed typical parameters (``make model``). Above about 3 MHz the curve
+   shows the level-dependent select-gate charge of the full-scale step rather
+   than the three poles.
+
+.. figure:: sfdr_spectrum.png
+
+   Spectrum of the model's output for a full-swing 30.5 kHz tone, 8192
+   samples with a 4-term Blackman-Harris window, unit weights drawn from the
+   kit's MIM mismatch (sfdr bench at typical). Spurs within 4 bins (12 kHz) of
+   the carrier fall in its main lobe and are not seen.
+
+.. figure:: dnl_transitions.png
+
+   DNL at the 36 segment transitions and bridge carries of the extracted core
+   without mismatch at the three corners, from the dnl bench of the core's
+   analog configuration in the CI run of commit eafe78c.
+
+Mismatch and crossed corners
+----------------------------
+
+Over 30 fixed-seed mismatch samples the untrimmed DNL is at most 0.303 LSB
+(dnl bench, extracted core, CI eafe78c). Over 8 fixed-seed mismatch samples at
+typical the calibrated cutoff of the whole circuit is 241.2 to 246.0 kHz
+(sigma 1.51 kHz) at trim codes 18 to 21 (``make cutoff-mismatch``, extracted
+core).
+
+The block benches were run once at the crossings that the specification's
+ranges allow beyond the three corners: ss at 1.14 V and 85 C, ff at 1.14 V and
+85 C, ff at 1.26 V and -20 C, ss with MIM and resistors bcs, and ff with MIM
+and resistors wcs (``make crossed``). Every block works at every crossing.
+The full-scale error of the DAC is -4.05 mV at the slow and hot crossing and
+-3.00 mV at ff with MIM wcs, against ±1.1 mV at the three corners. The net
+select-gate charge changes by up to 3.61 fC over the signal range, and the
+gate-to-bulk voltage of the bootstrapped select gates reaches 2.05 V while
+their channels are inverted. The full tables are in the sweeps document.
+
+Area
+----
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 30 30
+
+   * - Block
+     - Area
+     - Source
+   * - ennaf_dac_core
+     - 25,884 µm²
+     - drawn layout, DRC clean and LVS matched
+   * - ennaf_cal
+     - 4,106 µm² of cells, 289 cells
+     - routed by the OpenROAD flow, @FLOW_RUN@
+   * - other blocks
+     - not drawn
+     -
+
+The MIM area of the whole circuit is about 51,000 µm², most of it in the three
+Ci banks and the reference decoupling.
+
+.. figure:: layout.png
+
+   ennaf_dac_core: 8 × 8 array of 4.4 µm MIM units in a ring of dummies, with
+   the LSB units in the middle rows, the bridge capacitor below them, and the
+   unit drivers in a row below the array.
+
+Model
+-----
+
+ennaf_model (model/ennaf_model.sv) is a real-number SystemVerilog model of
+the analog part, clocked by sample and driven by ennaf_cal itself. After phase
+1 the bus sits at vrefh - (vrefh - vrefl)·Cdac·w/(1023·Cs), where w is the
+weight of the units whose plates return from vrefh, each unit with its own
+weight. Each share sets bus and Ci to (Ci·v + Cs·vbus + q(v))/(Ci + Cs), with
+q(v) the net select-gate charge, quadratic through its values at 0.2, 0.6 and
+1.0 V. A reset holds every Ci at vrefl, and the comparator decides against
+vmid plus its offset.
+
+Its parameters come from block runs at the corner: Cs and the DAC array's
+share of it on the bus with the share network attached, Ci at every ratio and
+trim code from each bank with its own load (ci3 with the mixer and comparator),
+q(v) from the share network with its banks, and the comparator's offset.
+``make model`` runs the model alone at typical in well under a second with
+the parameters of a recorded block run (model/typical/ennaf_params.svh),
+prints its cutoff at trim code 16 and calibrates it with ennaf_cal.
+
+Open items
+----------
+
+These figures miss the plan or the aim, and stand in the project's list of open
+items: the wiring part of the bridge-node parasitic (0.42 Cu against 0.2 Cu;
+the DNL row is met), the gate-to-bulk voltage of the bootstrapped select gates
+(about 2.0 V against the 1.65 V the kit allows), the change of the select-gate
+charge over the signal range (3.04 to 3.55 fC against 3 fC), the full-scale
+error at two crossed corners, and the time of CI against the 30 minutes aimed
+at.

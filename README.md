@@ -170,8 +170,10 @@ sample later and keeps the trim.
 
 The project needs these tools on the PATH: `signoff` (the sign-off command of
 the workplace), ngspice 45 with Icarus Verilog's `ivlng` co-simulation library,
-Icarus Verilog 13, KLayout 0.30 with the kit's SG13_dev PCells, Tcl 8.6 and
-GNU make, with the IHP SG13G2 kit under `$PDK_ROOT`. Only a `signoff run` whose last line is `SIGNOFF PASS` is signed
+Icarus Verilog 13, KLayout 0.30 with the kit's SG13_dev PCells, Yosys and
+OpenROAD with OpenROAD-flow-scripts under `$FLOW_HOME`, Tcl 8.6 with tcllib
+(math::fourier, math::linearalgebra and math::optimize) and GNU make, with the
+IHP SG13G2 kit under `$PDK_ROOT`. The datasheet's plots need gnuplot. Only a `signoff run` whose last line is `SIGNOFF PASS` is signed
 off. `SIGNOFF OPEN` means that every failure is on the list of open items in
 `signoff/pending`.
 
@@ -192,6 +194,9 @@ configurations side by side.
 | `make layout` | draws ennaf_dac_core into build/layout/ennaf_dac_core.gds |
 | `make parasitics` | extracts the core and prints the wiring part of CpL and Cc |
 | `make doc/layout.png` | draws the layout picture |
+| `make model` | the real-number model alone at typical with a recorded block run, in under a second |
+| `make flow` | ennaf_cal through the OpenROAD flow, timed slow and fast |
+| `make plots` | the datasheet's plots from a CI build folder and an sfdr record |
 | `make crossed` | the block benches at the crossed corners, outside CI |
 | `make cutoff-mismatch` | the step bench at typical over 8 mismatch samples, outside CI |
 
@@ -201,10 +206,12 @@ configurations side by side.
 |---|---|
 | cells/ | one SPICE subcircuit a block; ennaf.spice is the top level |
 | rtl/ | ennaf_cal and its d_cosim wrapper |
-| benches/ | ngspice decks, and the Icarus code source that the benches clock with sample |
+| model/ | the real-number model, its bench top, its Tcl driver and a recorded typical parameter set |
+| flow/ | the OpenROAD flow configuration, constraints and script of ennaf_cal |
+| benches/ | ngspice decks, the block runs of the model, the logic bench and reset test, and the Icarus code source that the benches clock with sample |
 | meas/ | Tcl measurements that run after the decks |
 | tests/ | tests of the measurements and of ennaf_cal; cases in tests/cases, planted faults in tests/faults |
 | layout/ | the layout script of ennaf_dac_core, its extraction figures and its picture |
 | signoff/ | the two sign-off configurations, the locked limits and the open items |
 | sweeps/ | configurations of the crossed corners and the mismatch sweep, outside CI |
-| doc/ | the design review table, the design failures, the sweeps and the layout picture |
+| doc/ | the datasheet and its plots with their script, the design review table, the design failures, the sweeps and the layout picture |
