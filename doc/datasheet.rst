@@ -435,8 +435,10 @@ Area
      - not drawn
      -
 
-The MIM area of the whole circuit is about 51,000 µm², most of it in the three
-Ci banks and the reference decoupling.
+The schematics hold about 55,300 µm² of MIM capacitor: 35,300 µm² in the three
+Ci banks, 13,300 µm² in the reference decoupling, 5,300 µm² on the
+comparator's vmid input and 1,200 µm² in the DAC core, summed from the device
+sizes of the cells.
 
 .. figure:: layout.png
 

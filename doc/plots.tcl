@@ -7,68 +7,10 @@ set gnuplot /usr/bin/gnuplot
 
 # measurement
 
-# out read 2 ns after each of the first records + 1 falls of sample after done, and the trim code at
-# the last read, as meas/step.tcl takes them
-proc step_reads {path {records 96}} {
-    set table [ennaf::read_table $path]
-    set times [ennaf::column $table time]
-    set sample [ennaf::column $table sample]
-    set falls [ennaf::rising_edges $times [lmap value $sample {expr {-$value}}]]
-    set done [lindex [ennaf::rising_edges $times [ennaf::column $table done_d]] 0]
-    if {$done eq {}} {
-        ennaf::fail "$path: done not found"
-    }
-    set start -1
-    foreach fall $falls {
-        incr start
-        if {$fall > $done} break
-    }
-    set reads [lrange $falls $start [expr {$start + $records}]]
-    if {[lindex $reads 0] <= $done || [llength $reads] != $records + 1} {
-        ennaf::fail "$path: record holds [llength $reads] of [expr {$records + 1}] step samples"
-    }
-    set step [ennaf::values_at $times [ennaf::column $table out] [lmap t $reads {expr {$t + 2e-9}}]]
-    set rate [expr {$records / ([lindex $reads end] - [lindex $reads 0])}]
-
-    set trim 0
-    set threshold [expr {[tcl::mathfunc::max {*}$sample] / 2.0}]
-    foreach bit {0 1 2 3 4} {
-        set level [lindex [ennaf::values_at $times [ennaf::column $table trim$bit] [list [lindex $reads end]]] 0]
-        if {$level > $threshold} {
-            incr trim [expr {1 << $bit}]
-        }
-    }
-    return [dict create step $step rate $rate trim $trim]
-}
-
-# bus level of each code, read 26 ns after the edge that set it, as meas/dnl.tcl takes them
-proc dnl_levels {wave log} {
-    set table [ennaf::read_table $wave]
-    set times [ennaf::column $table time]
-    set codes [ennaf::read_table $log]
-    set levels {}
-    set seen {}
-    foreach time [ennaf::column $codes time_ns] code [ennaf::column $codes code] {
-        set read [expr {$time * 1e-9 + 26e-9}]
-        if {[dict exists $seen $code] || $read > [lindex $times end]} continue
-        dict set seen $code 1
-        lappend levels $code [lindex [ennaf::values_at $times [ennaf::column $table bus] [list $read]] 0]
-    }
-    return $levels
-}
-
-proc transitions {} {
-    set codes {1 2 4 8 16}
-    for {set k 1} {$k < 32} {incr k} {
-        lappend codes [expr {32 * $k}]
-    }
-    return $codes
-}
-
 # pairs of code and signed DNL in LSB
 proc transition_dnl {levels} {
     set result {}
-    foreach code [transitions] {
+    foreach code [ennaf::transitions] {
         lappend result $code [dict get [ennaf::dnl $levels [list $code]] signed]
     }
     return $result
@@ -202,7 +144,7 @@ proc step_plot {build label} {
         file join $build signoff ennaf spec step $corner cells.spice
     }]]
     foreach corner $corners {
-        set reads [step_reads [file join $build signoff ennaf spec step $corner step.txt]]
+        set reads [ennaf::step_reads [ennaf::read_table [file join $build signoff ennaf spec step $corner step.txt]]]
         set step [dict get $reads step]
         set figures [ennaf::step_figures $step [dict get $reads rate]]
         set data [file join $folder step_$corner.dat]
@@ -236,7 +178,7 @@ proc dnl_plot {build label} {
     set values {0.0}
     foreach corner $corners shape {7 5 9} {
         set run [file join $build signoff ennaf_dac_core spec dnl $corner]
-        set pairs [transition_dnl [dnl_levels [file join $run dnl.txt] [file join $run codes.txt]]]
+        set pairs [transition_dnl [ennaf::dnl_levels [file join $run dnl.txt] [file join $run codes.txt]]]
         set low {}
         set high {}
         foreach {code value} $pairs {

@@ -493,3 +493,70 @@ proc ennaf::sfdr {record {window blackman_harris}} {
     return [dict create sfdr_dbc [expr {10.0 * log10($tone_power / $spur_power)}] tone_bin $tone_bin \
         spur_bin $spur_bin tone_power $tone_power spur_power $spur_power]
 }
+
+# out read 2 ns after each of the first records + 1 falls of sample after a time, and the sample
+# rate of those reads, taken from the record itself because edges from the supply ramp would skew it
+proc ennaf::reads_after {table start records} {
+    set times [ennaf::column $table time]
+    set falls [ennaf::rising_edges $times [lmap value [ennaf::column $table sample] {expr {-$value}}]]
+    set reads {}
+    foreach fall $falls {
+        if {$fall > $start && [llength $reads] <= $records} {
+            lappend reads $fall
+        }
+    }
+    if {[llength $reads] != $records + 1} {
+        ennaf::fail "record holds [llength $reads] of [expr {$records + 1}] step samples"
+    }
+    set step [ennaf::values_at $times [ennaf::column $table out] [lmap t $reads {expr {$t + 2e-9}}]]
+    set rate [expr {$records / ([lindex $reads end] - [lindex $reads 0])}]
+    return [dict create step $step rate $rate last [lindex $reads end]]
+}
+
+# the calibrated step after done, and the trim code at its last read
+proc ennaf::step_reads {table {records 96}} {
+    set times [ennaf::column $table time]
+    set done [lindex [ennaf::rising_edges $times [ennaf::column $table done_d]] 0]
+    if {$done eq {}} {
+        ennaf::fail "done not found"
+    }
+    set result [ennaf::reads_after $table $done $records]
+
+    set trim 0
+    set threshold [expr {[tcl::mathfunc::max {*}[ennaf::column $table sample]] / 2.0}]
+    foreach bit {0 1 2 3 4} {
+        set level [lindex [ennaf::values_at $times [ennaf::column $table trim$bit] [list [dict get $result last]]] 0]
+        if {$level > $threshold} {
+            incr trim [expr {1 << $bit}]
+        }
+    }
+    dict set result trim $trim
+    return $result
+}
+
+# bus level of each code, read 26 ns after the edge that set it
+# A code set on a rising edge of sample is converted in the next phase 1, 8 ns later, and held
+# until the one after.
+proc ennaf::dnl_levels {wave log} {
+    set table [ennaf::read_table $wave]
+    set times [ennaf::column $table time]
+    set codes [ennaf::read_table $log]
+    set levels {}
+    set seen {}
+    foreach time [ennaf::column $codes time_ns] code [ennaf::column $codes code] {
+        set read [expr {$time * 1e-9 + 26e-9}]
+        if {[dict exists $seen $code] || $read > [lindex $times end]} continue
+        dict set seen $code 1
+        lappend levels $code [lindex [ennaf::values_at $times [ennaf::column $table bus] [list $read]] 0]
+    }
+    return $levels
+}
+
+# segment transitions and bridge carries
+proc ennaf::transitions {} {
+    set codes {1 2 4 8 16}
+    for {set k 1} {$k < 32} {incr k} {
+        lappend codes [expr {32 * $k}]
+    }
+    return $codes
+}

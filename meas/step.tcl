@@ -1,19 +1,6 @@
 # cutoff, attenuation, fit error and calibration length from the step bench
 source [file join [file dirname [info script]] ennaf_meas.tcl]
 
-proc negate {values} {
-    lmap value $values {expr {-$value}}
-}
-
-proc first_after {edges time} {
-    foreach edge $edges {
-        if {$edge > $time} {
-            return $edge
-        }
-    }
-    ennaf::fail "no edge after $time"
-}
-
 set folder [expr {[info exists env(SIGNOFF_DIR)] ? $env(SIGNOFF_DIR) : "."}]
 set path [expr {$argc > 0 ? [lindex $argv 0] : [file join $folder step.txt]}]
 set records [expr {$argc > 1 ? [lindex $argv 1] : 96}]
@@ -22,7 +9,6 @@ set times [ennaf::column $table time]
 set sample [ennaf::column $table sample]
 
 set rises [ennaf::rising_edges $times $sample]
-set falls [ennaf::rising_edges $times [negate $sample]]
 set reset_release [lindex [ennaf::rising_edges $times [ennaf::column $table rst_source]] 0]
 set done [lindex [ennaf::rising_edges $times [ennaf::column $table done_d]] 0]
 if {$reset_release eq {} || $done eq {}} {
@@ -38,28 +24,14 @@ foreach edge $rises {
 }
 
 # out after each share into ci3, read in the next phase 1
-set first [first_after $falls $done]
-set start [lsearch -exact $falls $first]
-set reads [lrange $falls $start [expr {$start + $records}]]
-if {[llength $reads] != $records + 1} {
-    ennaf::fail "record holds [llength $reads] of [expr {$records + 1}] step samples"
-}
-set step [ennaf::values_at $times [ennaf::column $table out] [lmap t $reads {expr {$t + 2e-9}}]]
-
-# the rate from the record itself: edges from the supply ramp would skew it
-set rate [expr {$records / ([lindex $reads end] - [lindex $reads 0])}]
+set reads [ennaf::step_reads $table $records]
+set step [dict get $reads step]
+set rate [dict get $reads rate]
 set figures [ennaf::step_figures $step $rate]
 set codes [concat 0 [lrepeat $records 1023]]
 set fit [ennaf::fit_three_pole $codes $step 0]
 
-set trim 0
-set threshold [expr {[tcl::mathfunc::max {*}$sample] / 2.0}]
-foreach bit {0 1 2 3 4} {
-    set level [lindex [ennaf::values_at $times [ennaf::column $table trim$bit] [list [lindex $reads end]]] 0]
-    if {$level > $threshold} {
-        incr trim [expr {1 << $bit}]
-    }
-}
+set trim [dict get $reads trim]
 
 puts [format "cal_samples = %d" $clocks]
 puts [format "cutoff_khz = %.3f" [expr {[dict get $figures cutoff_hz] / 1e3}]]

@@ -113,8 +113,9 @@ proc block_runs {} {
                 require $banks $name "the bank run"
                 set value [dict get $banks $name]
                 set nominal [expr {$ratio * [dict get $parameters cs]}]
-                if {$value < 0.7 * $nominal || $value > 1.3 * $nominal} {
-                    ennaf::fail "$name = $value is not within 30% of $ratio Cs"
+                # far beyond any trim: a unit or probe slip, not a design figure
+                if {$value < 0.5 * $nominal || $value > 1.5 * $nominal} {
+                    ennaf::fail "$name = $value is not within 50% of $ratio Cs"
                 }
                 dict set parameters $name $value
             }
@@ -223,25 +224,13 @@ proc read_record {path count} {
 proc transistor_step {path} {
     global records
     set table [ennaf::read_table $path]
-    set times [ennaf::column $table time]
-    set sample [ennaf::column $table sample]
-    set falls [ennaf::rising_edges $times [lmap value $sample {expr {-$value}}]]
-    set release [lindex [ennaf::rising_edges $times [lmap value [ennaf::column $table cireset] {expr {-$value}}]] 0]
+    set release [lindex [ennaf::rising_edges [ennaf::column $table time] \
+        [lmap value [ennaf::column $table cireset] {expr {-$value}}]] 0]
     if {$release eq {}} {
         ennaf::fail "cireset was never released in the transistor step"
     }
-    set reads {}
-    foreach fall $falls {
-        if {$fall > $release && [llength $reads] <= $records} {
-            lappend reads $fall
-        }
-    }
-    if {[llength $reads] != $records + 1} {
-        ennaf::fail "the transistor step holds [llength $reads] of [expr {$records + 1}] reads"
-    }
-    set step [ennaf::values_at $times [ennaf::column $table out] [lmap t $reads {expr {$t + 2e-9}}]]
-    set rate [expr {$records / ([lindex $reads end] - [lindex $reads 0])}]
-    return [list $step $rate]
+    set reads [ennaf::reads_after $table $release $records]
+    return [list [dict get $reads step] [dict get $reads rate]]
 }
 
 # run

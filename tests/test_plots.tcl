@@ -32,17 +32,17 @@ set rows [lmap row $rows {lreplace $row 0 0 [expr {[lindex $row 0] * 1e-9}]}]
 set names {time v(sample) v(out) v(done_d) v(rst_source) v(trim0) v(trim1) v(trim2) v(trim3) v(trim4) v(compare) v(decision)}
 set table [file join $folder step.txt]
 write_table $table $names $rows
-set reads [step_reads $table 8]
+set reads [ennaf::step_reads [ennaf::read_table $table] 8]
 set step [dict get $reads step]
 check step_first_read {[near [lindex $step 0] 0.1415 1e-9]}
 check step_last_read {[near [lindex $step end] 0.4615 1e-9]}
 check step_reads {[llength $step] == 9}
 check step_rate {[near [dict get $reads rate] 25e6 1]}
 check step_trim {[dict get $reads trim] == 19}
-fails step_short_record {step_reads $table 20}
-fails step_missing_table {step_reads [file join $folder no_such_step.txt]}
+fails step_short_record {ennaf::step_reads [ennaf::read_table $table] 20}
+fails step_missing_table {ennaf::step_reads [ennaf::read_table [file join $folder no_such_step.txt]]}
 write_table [file join $folder step_no_done.txt] [lreplace $names 3 3 v(ready)] $rows
-fails step_no_done {step_reads [file join $folder step_no_done.txt]}
+fails step_no_done {ennaf::step_reads [ennaf::read_table [file join $folder step_no_done.txt]]}
 
 # dnl bench: each code on the bus from 20 ns to 39 ns after it is set, +0.5 LSB at code 16 and -0.25 LSB at 512; a code set again later
 # at another level is not read
@@ -52,7 +52,7 @@ proc bus_level {code} {
     expr {0.2 + $lsb * ($code + ($code >= 16 ? 0.5 : 0.0) - ($code >= 512 ? 0.25 : 0.0))}
 }
 set sequence {0 1023}
-foreach code [transitions] {
+foreach code [ennaf::transitions] {
     lappend sequence [expr {$code - 1}] $code
 }
 lappend sequence 16
@@ -71,16 +71,16 @@ foreach code $sequence {
 }
 write_table [file join $folder dnl.txt] {time v(sample) v(bus)} $waves
 write_table [file join $folder codes.txt] {time_ns code cireset} $log
-check dnl_reads {![catch {transition_dnl [dnl_levels [file join $folder dnl.txt] [file join $folder codes.txt]]} result]}
+check dnl_reads {![catch {transition_dnl [ennaf::dnl_levels [file join $folder dnl.txt] [file join $folder codes.txt]]} result]}
 set full [expr {(1023.0 + 0.5 - 0.25) / 1023.0}]
 check dnl_count {[llength $result] == 72}
 foreach {code step} {16 1.5 512 0.75 8 1.0} {
     check "dnl_code$code" {[dict exists $result $code] && [near [dict get $result $code] [expr {$step / $full - 1.0}] 1e-9]}
 }
-fails dnl_missing_codes {dnl_levels [file join $folder dnl.txt] [file join $folder no_such_codes.txt]}
+fails dnl_missing_codes {ennaf::dnl_levels [file join $folder dnl.txt] [file join $folder no_such_codes.txt]}
 write_table [file join $folder dnl_no_bus.txt] {time v(sample) v(out)} $waves
-fails dnl_no_bus {dnl_levels [file join $folder dnl_no_bus.txt] [file join $folder codes.txt]}
-fails dnl_short_log {transition_dnl [lrange [dnl_levels [file join $folder dnl.txt] [file join $folder codes.txt]] 0 39]}
+fails dnl_no_bus {ennaf::dnl_levels [file join $folder dnl_no_bus.txt] [file join $folder codes.txt]}
+fails dnl_short_log {transition_dnl [lrange [ennaf::dnl_levels [file join $folder dnl.txt] [file join $folder codes.txt]] 0 39]}
 
 # response of three equal poles at 8/9 against |(1 - a) / (1 - a z^-1)|^3
 proc three_pole_db {pole frequency rate} {
