@@ -25,8 +25,11 @@ xlow low 0 vdd_drive 0 sg13g2_buf_1
 
 * cireset high from the supply ramp, released on the first rising edge of sample after 425 ns,
 * as ennaf_cal releases it
+* The register clocks from a buffered copy of sample: with its clock pin on sample itself the
+* transient failed at slow_cold during the supply ramp.
 vrst rst_source 0 pwl(0 0 425n 0 425.1n {vdd})
-xrelease released sample vdd_drive rst_source vdd_drive 0 sg13g2_dfrbpq_1
+xsample sample_copy sample vdd_drive 0 sg13g2_buf_1
+xrelease released sample_copy vdd_drive rst_source vdd_drive 0 sg13g2_dfrbpq_1
 xcireset cireset released vdd_drive 0 sg13g2_inv_1
 
 * device

@@ -218,12 +218,13 @@ Electrical characteristics
 
 Every row is met at every corner of the specification: typical (tt, 1.2 V,
 27 C), slow_cold (ss, 1.14 V, -20 C, MIM and resistors wcs) and fast_hot (ff,
-1.26 V, 85 C, bcs). The transistor figures come from the clean-clone CI run of
-commit eafe78c, whose circuits are the ones described here. ennaf_dac_core is
-simulated from its extracted layout (capacitance only) and every other block
-from its schematic with estimated wire loads. The model figures come from the
-model, calibration and sfdr benches run on their own at each corner with
-``signoff sim`` (named below), on the blocks of that commit.
+1.26 V, 85 C, bcs). Every figure comes from the clean-clone CI run of commit 4e48fd5, whose
+circuits are the ones described here, except the model bench's transistor
+step at slow_cold. That run stopped during its supply ramp in CI, and the
+deck, mended since, was run again alone on the same netlists (named below).
+ennaf_dac_core is simulated from its extracted layout (capacitance only) and
+every other block from its schematic with estimated wire loads. The model
+takes its parameters from block runs of the same netlists at each corner.
 
 .. list-table::
    :header-rows: 1
@@ -240,139 +241,147 @@ model, calibration and sfdr benches run on their own at each corner with
      - 244.4 kHz
      - 241.5 kHz
      - 244.2 kHz
-     - step bench, CI eafe78c
+     - step bench, CI 4e48fd5
    * - trim code after calibration
      -
      - 19
      - 20
      - 20
-     - step bench, CI eafe78c
+     - step bench, CI 4e48fd5
    * - attenuation at 2.4 MHz against 10 kHz
      - at least 38 dB
      - 42.7 dB
      - 43.2 dB
      - 42.6 dB
-     - step bench, CI eafe78c
+     - step bench, CI 4e48fd5
    * - calibration time
      - at most 200 sample clocks
      - 130
      - 130
      - 130
-     - step bench with ennaf_cal, CI eafe78c
+     - step bench with ennaf_cal, CI 4e48fd5
    * - step against the fitted three-pole recursion
      - at most 4 LSB
      - 0.53 LSB
      - 1.10 LSB
      - 0.43 LSB
-     - step bench, CI eafe78c
+     - step bench, CI 4e48fd5
    * - ramp, steps and sine against the recursion
      - at most 4 LSB
      - 1.15 LSB
      -
      -
-     - whole bench, CI eafe78c
+     - whole bench, CI 4e48fd5
    * - power, full-swing sine
      - at most 300 µW
      - 90.5 µW
      -
      -
-     - whole bench, CI eafe78c
+     - whole bench, CI 4e48fd5
    * - DNL untrimmed, 30 mismatch samples
      - at most 0.75 LSB
      - 0.303 LSB
      -
      -
-     - dnl bench, CI eafe78c
+     - dnl bench, CI 4e48fd5
    * - DNL of the core alone
      - at most 0.75 LSB
      - 0.145 LSB
      - 0.277 LSB
      - 0.160 LSB
-     - dnl bench, analog configuration, CI eafe78c
+     - dnl bench, analog configuration, CI 4e48fd5
    * - noise at 10 MHz, Ci/Cs = 4, 0.4 V tone
      - at most -152 dBc/Hz
      - -159.3 dBc/Hz
      - -160.5 dBc/Hz
      - -158.2 dBc/Hz
-     - kT/C from block capacitances, noise bench, CI eafe78c
+     - kT/C from block capacitances, noise bench, CI 4e48fd5
    * - model cutoff against transistors, trim 16
      - within 3%
-     - @MODEL_TYPICAL@
-     - @MODEL_SLOW@
-     - @MODEL_FAST@
+     - -0.24%
+     - -0.33%
+     - -0.32%
      - model bench (model and its block runs against a 96-sample transistor
-       step), @MODEL_RUN@
+       step), CI 4e48fd5; at slow_cold the mended step deck run alone with
+       ngspice on the netlists of that run (transistors 248.0 kHz, model
+       247.2 kHz)
    * - model cutoff after calibration (own row)
      - 228 to 252 kHz
-     - @CAL_TYPICAL@
-     - @CAL_SLOW@
-     - @CAL_FAST@
+     - 240.8 kHz
+     - 239.4 kHz
+     - 242.2 kHz
      - calibration bench (block runs and the model with ennaf_cal),
-       @MODEL_RUN@
+       CI 4e48fd5
    * - SFDR to 12.5 MHz, 30.5 kHz tone (stretch)
      - at least 60 dBc
-     - @SFDR@
-     -
-     -
-     - sfdr bench, model with MIM mismatch, @SFDR_RUN@
+     - 72.8 dBc
+     - 59.1 dBc
+     - 64.9 dBc
+     - sfdr bench, model with MIM mismatch, CI 4e48fd5
    * - bank leakage at 1.0 V (own row)
      - at most 20 nA
      - 4.3 nA
      - 3.9 nA
      - 11.2 nA
-     - share bench, schematic, CI eafe78c
+     - share bench, schematic, CI 4e48fd5
    * - select-gate oxide, thin devices (own row)
      - at most 1.65 V
      - 1.47 V
      - 1.38 V
      - 1.55 V
-     - share bench, schematic, CI eafe78c
+     - share bench, schematic, CI 4e48fd5
    * - comparator offset, 30 mismatch samples (own row)
      - within ±6 mV, mean ± 3 sigma
      - -5.13 to +5.42 mV
      -
      -
-     - comparator bench, schematic, CI eafe78c
+     - comparator bench, schematic, CI 4e48fd5
    * - logic bench failures
      - 0
-     - 0 of 1,174 checks
+     - 0 of 1,173 checks
      -
      -
-     - logic bench, Icarus, @LOGIC_RUN@
+     - logic bench, Icarus, CI 4e48fd5
    * - unknown outputs after reset
      - 0
      - 0
      -
      -
-     - reset test, Icarus, @LOGIC_RUN@
+     - reset test, Icarus, CI 4e48fd5
    * - setup slack, slow and fast with 5% derate
      - at least 0 ns
      - 7.886 ns
      -
      -
-     - flow bench, routed ennaf_cal, @FLOW_RUN@
+     - flow bench, routed ennaf_cal, CI 4e48fd5
    * - hold slack, slow and fast with 5% derate
      - at least 0 ns
      - 0.136 ns
      -
      -
-     - flow bench, routed ennaf_cal, @FLOW_RUN@
+     - flow bench, routed ennaf_cal, CI 4e48fd5
    * - routing DRC violations
      - 0
      - 0
      -
      -
-     - flow bench, @FLOW_RUN@
+     - flow bench, CI 4e48fd5
 
 Power and the limits of the specification at the typical corner only (power,
 the whole-circuit function, the logic and the flow) are given there alone. The
 model's cutoff at trim code 16 is compared with the transistors at the same
-corner and code. The model reads the transistors' step about @MODEL_BIAS@.
+corner and code. The model reads the transistors' step 0.24% to 0.33% low at trim code 16. After
+calibration the model lands at trim code 21 at every corner, one or two codes
+above the transistors, and its cutoff about 1.5% lower. The model holds
+neither the leakage of the banks nor the comparator's kickback, both of which
+the transistors carry at the compare. The SFDR meets the stretch row at
+typical and fast_hot; at slow_cold the second harmonic of the level-dependent
+select-gate charge reaches -59.1 dBc.
 
 .. figure:: step_corners.png
 
    Calibrated step at Ci/Cs = 8 at the three corners, from the step bench of
-   the CI run of commit eafe78c (extracted core, other blocks schematic), with
+   the CI run of commit 4e48fd5 (extracted core, other blocks schematic), with
    the ideal three-pole response at a = 8/9.
 
 .. figure:: filter_response.png
@@ -394,13 +403,13 @@ corner and code. The model reads the transistors' step about @MODEL_BIAS@.
 
    DNL at the 36 segment transitions and bridge carries of the extracted core
    without mismatch at the three corners, from the dnl bench of the core's
-   analog configuration in the CI run of commit eafe78c.
+   analog configuration in the CI run of commit 4e48fd5.
 
 Mismatch and crossed corners
 ----------------------------
 
 Over 30 fixed-seed mismatch samples the untrimmed DNL is at most 0.303 LSB
-(dnl bench, extracted core, CI eafe78c). Over 8 fixed-seed mismatch samples at
+(dnl bench, extracted core, CI 4e48fd5). Over 8 fixed-seed mismatch samples at
 typical the calibrated cutoff of the whole circuit is 241.2 to 246.0 kHz
 (sigma 1.51 kHz) at trim codes 18 to 21 (``make cutoff-mismatch``, extracted
 core).
@@ -430,7 +439,7 @@ Area
      - drawn layout, DRC clean and LVS matched
    * - ennaf_cal
      - 4,106 µm² of cells, 289 cells
-     - routed by the OpenROAD flow, @FLOW_RUN@
+     - routed by the OpenROAD flow, CI 4e48fd5
    * - other blocks
      - not drawn
      -

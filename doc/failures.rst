@@ -301,6 +301,15 @@ Ci read 89 fF high at typical
    (3.781 pF), each bank is now probed alone while the others are held, and the
    run fails if the reset is on in any of its 288 points.
 
+Model bench's transistor step stopped at slow_cold
+   In CI the model bench's step deck stopped at slow_cold 159 ns into the
+   supply ramp with a time step too small at vdd, while the step bench, with
+   the same circuit and ramp, ran through. The deck releases cireset from a
+   kit register clocked by sample, and with the register's clock pin on sample
+   itself the ramp failed. Clocked from a buffered copy of sample, the deck
+   ran through at all three corners on the netlists of that CI run (ngspice
+   alone), with the cutoff at typical and fast_hot within 0.01 kHz of CI.
+
 Bank values cut in two by ngspice notes
    ngspice writes its notes on gmin stepping to stderr, and with both streams
    in one file a note landed in the middle of a printed capacitance, which the

@@ -39,15 +39,17 @@ start the 100 MHz clock at 300 ns.
 
 ## Results
 
-Every figure below comes from the clean-clone run of `.ci/run` on the commit
-that dropped the open item of the stretch row, which ran `signoff run` on both
-configurations and gave SIGNOFF OPEN for ennaf and SIGNOFF PASS for
-ennaf_dac_core. It took 5155 s on 8 cores, four of which also ran the
-mismatch sweep. The run before it, on the same circuits with the machine to
-itself, gave the same figures in 3763 s. ennaf_dac_core is simulated from its
-extracted layout (capacitance only) in both configurations, and every other
-block from its schematic with estimated wire loads. The model does not exist
-yet.
+Every figure below comes from the clean-clone run of `.ci/run` on commit
+4e48fd5, which ran `signoff run` on both configurations side by side on 8
+cores in 4485 s. ennaf_dac_core gave SIGNOFF PASS, with both of its faults
+caught. ennaf gave SIGNOFF FAIL on one item only: the model bench's transistor
+step at slow_cold stopped during the supply ramp with a time step too small, a
+fault of the deck that was mended before the current commit (see
+doc/failures.rst); its figure comes from that deck rerun alone, as the table
+says. The three faults of ennaf were caught in that run. ennaf_dac_core is
+simulated from its extracted layout (capacitance only) in both configurations,
+every other block from its schematic with estimated wire loads, and the model
+from block runs of the same netlists at each corner.
 
 | Figure | Limit | typical | slow_cold | fast_hot | Source |
 |---|---|---|---|---|---|
@@ -61,40 +63,55 @@ yet.
 | DNL untrimmed, 30 mismatch samples | at most 0.75 LSB | 0.303 LSB, worst sample | | | dnl bench, extracted core |
 | DNL of the core alone, no mismatch | at most 0.75 LSB | 0.145 LSB | 0.277 LSB | 0.160 LSB | dnl bench, analog configuration, extracted core |
 | noise at 10 MHz, Ci/Cs = 4 | at most -152 dBc/Hz | -159.3 dBc/Hz | -160.5 dBc/Hz | -158.2 dBc/Hz | kT/C estimate from block capacitances, noise bench, extracted core |
+| model cutoff against transistors, trim code 16 | within 3% | -0.24% | -0.33% | -0.32% | model bench: model 248.8, 247.2 and 250.3 kHz against transistors 249.4, 248.0 and 251.1 kHz; slow_cold transistor step rerun alone |
+| model cutoff after calibration (own row) | 228 to 252 kHz | 240.8 kHz | 239.4 kHz | 242.2 kHz | calibration bench, model with ennaf_cal, trim code 21 at each corner |
+| SFDR to 12.5 MHz, 30.5 kHz tone (stretch) | at least 60 dBc | 72.8 dBc | 59.1 dBc | 64.9 dBc | sfdr bench, model with MIM mismatch; the largest spur is the second harmonic |
+| logic bench failures | 0 | 0 of 1,173 checks | | | logic bench, Icarus |
+| unknown outputs after reset | 0 | 0 | | | reset test, Icarus |
+| setup and hold slack, slow and fast, 5% derate | at least 0 ns | 7.886 and 0.136 ns | | | flow bench, routed ennaf_cal |
+| routing DRC violations | 0 | 0 | | | flow bench |
 | bank leakage at 1.0 V (own row) | at most 20 nA | 4.3 nA | 3.9 nA | 11.2 nA | share bench, schematic |
 | select-gate oxide, thin devices (own row) | at most 1.65 V | 1.47 V | 1.38 V | 1.55 V | share bench, schematic |
 | comparator offset, 30 mismatch samples (own row) | within ±6 mV, mean ± 3 sigma | -5.13 to +5.42 mV | | | comparator bench, schematic |
 | peak of bus and bridge node | vrefh + 0.1 V (plan) | 1.031 / 1.032 V | | | whole bench, extracted core |
 | DRC, LVS of ennaf_dac_core | zero errors, match | clean, 148 devices and 42 ports match | | | analog configuration, 25,884 µm² |
-| model cutoff against transistors | within 3% | not built | | | |
-| SFDR to 12.5 MHz (stretch) | at least 60 dBc | not built | | | |
-| logic bench, reset test, flow | | not built | | | |
 
-Both planted faults of the core are caught in that run: the drive lines of
-LSB weights 8 and 16 exchanged in the schematic and the layout script give
-15.97 to 16.20 LSB on core_dnl, and driver slots drawn 1.4 µm apart fail DRC.
-Results of the crossed corners and of the calibrated cutoff over mismatch,
-which run outside CI, are in doc/sweeps.rst. Over 8 mismatch samples at
-typical the calibrated cutoff is 241.2 to 246.0 kHz at trim codes 18 to 21
-(make cutoff-mismatch, extracted core).
+The faults are all caught in that run. The drive lines of LSB weights 8 and 16
+exchanged in the core's schematic and layout script give about 16 LSB on
+core_dnl, and driver slots drawn 1.4 µm apart fail DRC. The second 4 Cs
+segment of every bank drawn 38.4 µm square in place of 48.4 µm takes the
+model's calibrated cutoff to 262.9 to 265.5 kHz at trim code 29 with range
+raised (calibrated_model_cutoff). The correction of ennaf_cal left without
+saturation fails the logic bench, and the range register left out of the
+reset fails the reset test. Results of the crossed corners and of the
+calibrated cutoff over mismatch, which run outside CI, are in doc/sweeps.rst.
+Over 8 mismatch samples at typical the calibrated cutoff is 241.2 to 246.0 kHz
+at trim codes 18 to 21 (make cutoff-mismatch, extracted core). The datasheet
+is doc/datasheet.rst.
 
 The whole circuit costs about 8 to 11 s a sample on one core. The time of each
-bench in the 3763 s CI run is the wall time of its single-threaded ngspice runs,
-with up to ten runs sharing the 8 cores, so it reads somewhat above CPU time.
+bench is the wall time of its single-threaded runs in the 4485 s CI run, with
+up to eight runs sharing the 8 cores, so it reads somewhat above CPU time.
 
 | Bench | Configuration | Runs | Minutes, all runs | Minutes, longest run |
 |---|---|---|---|---|
-| step, about 240 samples | ennaf | 3 corners | 140 | 48.5 (slow_cold) |
-| whole, 195 samples | ennaf | typical | 43 | 43 |
-| dnl, core with its drive buffers and the select gates | ennaf | 30 samples | 59 | 2.5 |
-| noise, block capacitances | ennaf | 3 corners | 0.6 | 0.2 |
-| share | ennaf | 3 corners | 14 | 5.1 |
-| comparator offset | ennaf | 30 samples | 12 | 0.6 |
-| dnl on the extracted core | ennaf_dac_core | 3 corners | 7 | 2.4 |
-| DRC, LVS, extraction and the two faults | ennaf_dac_core | | 7.5 | |
+| step, about 240 samples | ennaf | 3 corners | 178 | 62.0 (slow_cold) |
+| whole, 195 samples | ennaf | typical | 50 | 50 |
+| model, block runs and a 112-sample transistor step | ennaf | 3 corners | 56, without the slow_cold step | 28.5 (typical) |
+| dnl, core with its drive buffers and the select gates | ennaf | 30 samples | 82 | 3.2 |
+| calibration, block runs and the model | ennaf | 3 corners | 7.8 | 3.0 |
+| sfdr, block runs and 8,704 model samples | ennaf | 3 corners | 9.6 | 3.5 |
+| noise, block capacitances | ennaf | 3 corners | 0.8 | 0.3 |
+| share | ennaf | 3 corners | 14 | 4.9 |
+| comparator offset | ennaf | 30 samples | 12 | 0.5 |
+| logic bench and reset test, flow | ennaf | once each | 2 | 1.9 |
+| faults of ennaf | ennaf | 3 | 4.6 | |
+| dnl on the extracted core | ennaf_dac_core | 3 corners | 16 | 6.4 |
+| DRC, LVS, extraction and the two faults | ennaf_dac_core | | 13 | |
 
-The longest path of CI is the whole bench, which starts after the DNL samples
-and ends about 60 minutes into the run. `.ci/run` prints its own time.
+The longest path of CI is the slow_cold step run, which ends about 62 minutes
+into the run and is followed by the faults of ennaf. With the slow_cold model
+run whole, CI takes about 80 minutes. `.ci/run` prints its own time.
 
 ## Layout
 
