@@ -269,6 +269,8 @@ module logic_bench;
   real scales [11] = '{0.80, 0.84, 0.88, 0.92, 0.96, 1.00, 1.04, 1.08, 1.12, 1.16, 1.20};
   int  ratios [3] = '{4, 8, 16};
   real turning [0:31];
+  real held_scales [2] = '{0.95, 1.05};
+  int  held_ratios [2] = '{16, 4};
 
   initial begin
     // calibration from the release of reset
@@ -398,6 +400,20 @@ module logic_bench;
       check(trim === kept_trim && range === kept_range && done === 1'b1 && cireset === 1'b0,
             $sformatf("trim %0d range %b done %b cireset %b after the ratio change",
                       trim, range, done, cireset));
+    end
+
+    // a start of one sample in either sample of a ratio change is held for a full calibration
+    foreach (held_scales[h]) begin
+      case_name = $sformatf("start_during_ratio_change_%0d", h + 1);
+      tabulate(held_scales[h], 0.0);
+      expect_search(trial_high, 1'b0);
+      check(!trim_accepted(trim), $sformatf("trim %0d is awaited already before the start", trim));
+      request(held_ratios[h]);
+      repeat (h + 1) next_sample();
+      check(cireset === 1'b1 && done === 1'b1 && cal === 1'b0,
+            $sformatf("start outside a ratio change: cireset %b done %b cal %b", cireset, done, cal));
+      start = 1'b1;
+      finish_calibration(held_ratios[h]);
     end
 
     // reset in the middle of a trial, then a calibration from the release

@@ -29,6 +29,7 @@ module ennaf_cal (
   logic [4:0] kept;
   logic [1:0] step;
   logic       judge;
+  logic       pending;
   logic       reset_meta, reset_sync;
 
   // reset released on a sample edge
@@ -48,6 +49,7 @@ module ennaf_cal (
       kept      <= '0;
       step      <= '0;
       judge     <= 1'b0;
+      pending   <= 1'b0;
       trim      <= 5'd16;
       cal       <= 1'b0;
       calhigh   <= 1'b0;
@@ -125,8 +127,9 @@ module ennaf_cal (
 
         IDLE: begin
           step <= '0;
-          if (start) begin
+          if (start || pending) begin
             state     <= SEARCH;
+            pending   <= 1'b0;
             count     <= '0;
             bit_index <= 3'd4;
             kept      <= '0;
@@ -141,6 +144,10 @@ module ennaf_cal (
         // the ratio moves only while the reset is in force, and the trim is kept
         RERATIO: begin
           step <= step + 1'b1;
+
+          // a start is held for IDLE
+          if (start) pending <= 1'b1;
+
           if (step == 2'd0) begin
             ratio8  <= ratio8_req;
             ratio16 <= ratio16_req;

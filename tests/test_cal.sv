@@ -86,6 +86,21 @@ module test_cal;
     #1;
     check("ratio16_applied", ratio16 && !ratio8 && !cireset && trim == 7 && done);
 
+    // a start during a ratio change is held until the change ends
+    threshold = 12;
+    ratio16_req = 1'b0;
+    @(posedge sample);
+    #1 start = 1'b1;
+    check("ratio_change_running", cireset && done);
+    @(posedge sample);
+    #1 start = 1'b0;
+    repeat (3) @(posedge sample);
+    #1;
+    check("start_held", !done);
+    if (!done) wait (done === 1'b1);
+    check("trim_after_held_start", trim == 10);
+    check("ratio4_after_held_start", !ratio8 && !ratio16);
+
     $display("%0d passed, %0d failed", passed, failed);
     $finish;
   end
