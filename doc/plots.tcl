@@ -45,6 +45,12 @@ proc spectrum_dbc {record} {
     return $result
 }
 
+# the calibrated step of one corner, its trim and its figures read over the fitted tail
+proc corner_step {path} {
+    set reads [ennaf::step_reads [ennaf::read_table $path]]
+    dict merge $reads [ennaf::extended_step_figures [dict get $reads step] [dict get $reads rate]]
+}
+
 proc ideal_step {pole low high count} {
     ennaf::three_pole $pole [concat $low [lrepeat [expr {$count - 1}] $high]] $low
 }
@@ -144,25 +150,25 @@ proc step_plot {build label} {
         file join $build signoff ennaf spec step $corner cells.spice
     }]]
     foreach corner $corners {
-        set reads [ennaf::step_reads [ennaf::read_table [file join $build signoff ennaf spec step $corner step.txt]]]
+        set reads [corner_step [file join $build signoff ennaf spec step $corner step.txt]]
         set step [dict get $reads step]
-        set figures [ennaf::step_figures $step [dict get $reads rate]]
         set data [file join $folder step_$corner.dat]
         set n -1
         write_data $data [lmap value $step {list [incr n] $value}]
         lappend curves [format "%s using 1:2 with linespoints pointsize 0.4 title %s" [quoted $data] \
             [quoted [format "%s, trim %d, %.1f kHz" $corner [dict get $reads trim] \
-            [expr {[dict get $figures cutoff_hz] / 1e3}]]]]
+            [expr {[dict get $reads cutoff_hz] / 1e3}]]]]
     }
+    set last [expr {[llength $step] - 1}]
     set data [file join $folder step_ideal.dat]
     set n -1
-    write_data $data [lmap value [ideal_step [expr {8.0 / 9.0}] 0.2 1.0 97] {list [incr n] $value}]
+    write_data $data [lmap value [ideal_step [expr {8.0 / 9.0}] 0.2 1.0 [llength $step]] {list [incr n] $value}]
     lappend curves "[quoted $data] using 1:2 with lines dashtype 2 linecolor black title \"ideal, pole 8/9\""
     render step_corners [join [list \
         "set title [quoted "Calibrated step at Ci/Cs = 8\n$label, $view"]" \
         "set xlabel \"sample\"" \
         "set ylabel \"out (V)\"" \
-        "set xrange \[0:96\]" \
+        "set xrange \[0:$last\]" \
         "set key bottom right" \
         "set grid" \
         "plot [join $curves {, }]"] \n]
@@ -232,7 +238,7 @@ proc filter_plot {} {
         file delete $path
         model_run [file join $root model typical] [list +record=$path +samples=2048 +ratio=$ratio]
         set step [read_record $path 2049]
-        set cutoff [dict get [ennaf::step_figures $step $rate] cutoff_hz]
+        set cutoff [dict get [ennaf::extended_step_figures $step $rate] cutoff_hz]
         set data [file join $folder filter_$ratio.dat]
         write_data $data [lmap frequency $frequencies level [response_db $step $rate $frequencies] {
             list $frequency $level

@@ -224,6 +224,57 @@ proc ennaf::step_figures {step rate {near 10e3} {far 2.4e6}} {
     return [dict create cutoff_hz $cutoff atten_db $attenuation]
 }
 
+# the step record continued to length samples by the increments of a fitted three-pole step
+# At a = 8/9 a record of 48 samples after the step reads the cutoff 24% high by the DTFT alone.
+# The measured samples are kept as they are, so a ripple in them still shows in the attenuation
+# instead of following the fitted pole. At 1024 samples the fitted step has settled to 3e-15 at
+# a = 16/17 (Ci/Cs = 16) and to 2e-7 at a = 0.98.
+proc ennaf::extend_step {step {length 1024}} {
+    set count [llength $step]
+    if {$count < 16} {
+        ennaf::fail "step record of $count samples is too short to fit"
+    }
+    foreach value $step {
+        if {[catch {expr {abs($value) < 1e300}} finite] || !$finite} {
+            ennaf::fail "step record holds '$value', which is no number"
+        }
+    }
+    if {[lindex $step end] <= [lindex $step 0]} {
+        ennaf::fail "step does not rise"
+    }
+
+    set low 0.5
+    set high 0.995
+    set last [expr {$count - 1}]
+    set codes [concat 0 [lrepeat $last 1023]]
+    set fit [ennaf::fit_three_pole $codes $step 0 $low $high]
+
+    # a pole on a bound of the search means the record is no three-pole step
+    set pole [dict get $fit pole]
+    if {$pole < $low + 1e-6 || $pole > $high - 1e-6} {
+        ennaf::fail "fitted pole $pole lies on a bound of the search from $low to $high"
+    }
+    set total [expr {max($length, $count)}]
+    set model [ennaf::three_pole $pole [concat $codes [lrepeat [expr {$total - $count}] 1023]]]
+    if {1.0 - [lindex $model end] / 1023.0 > 1e-6} {
+        ennaf::fail "the step fitted at pole $pole has not settled within $total samples"
+    }
+
+    # the tail starts from the last sample, so the join has no step
+    set gain [dict get $fit gain]
+    set level [lindex $step end]
+    set joint [lindex $model $last]
+    set extended $step
+    foreach value [lrange $model $count end] {
+        lappend extended [expr {$level + $gain * ($value - $joint)}]
+    }
+    return $extended
+}
+
+proc ennaf::extended_step_figures {step rate {near 10e3} {far 2.4e6}} {
+    ennaf::step_figures [ennaf::extend_step $step] $rate $near $far
+}
+
 # largest |DNL| at the listed transitions; pairs of code and voltage
 proc ennaf::dnl {levels transitions} {
     foreach {code voltage} $levels {
@@ -514,7 +565,7 @@ proc ennaf::reads_after {table start records} {
 }
 
 # the calibrated step after done, and the trim code at its last read
-proc ennaf::step_reads {table {records 96}} {
+proc ennaf::step_reads {table {records 48}} {
     set times [ennaf::column $table time]
     set done [lindex [ennaf::rising_edges $times [ennaf::column $table done_d]] 0]
     if {$done eq {}} {
@@ -559,4 +610,59 @@ proc ennaf::transitions {} {
         lappend codes [expr {32 * $k}]
     }
     return $codes
+}
+
+# the rusage reports of an ngspice log, each a dict of seconds, iterations, accepted and rejected
+proc ennaf::rusage_reports {path} {
+    if {![file readable $path]} {
+        ennaf::fail "no log $path"
+    }
+    set channel [open $path r]
+    set text [read $channel]
+    close $channel
+    set keys {
+        {Total analysis time (seconds)} seconds
+        {Total iterations} iterations
+        {Accepted timepoints} accepted
+        {Rejected timepoints} rejected
+    }
+    set reports {}
+    set report {}
+    foreach line [split $text \n] {
+        foreach {label key} $keys {
+            if {![string match "$label =*" [string trim $line]]} continue
+            set value [string trim [lindex [split $line =] 1]]
+            if {![string is double -strict $value]} {
+                ennaf::fail "$path: '$line' holds no number"
+            }
+            if {[dict exists $report $key]} {
+                ennaf::fail "$path: $key given twice in one report"
+            }
+            dict set report $key $value
+            if {[dict size $report] == 4} {
+                lappend reports $report
+                set report {}
+            }
+        }
+    }
+    if {[dict size $report] != 0 || [llength $reports] != 2} {
+        ennaf::fail "$path holds [llength $reports] whole rusage reports, not 2"
+    }
+    return $reports
+}
+
+# cost of one sample between two cumulative reports
+proc ennaf::sample_cost {first second samples} {
+    if {$samples <= 0} {
+        ennaf::fail "no samples between the reports"
+    }
+    set cost {}
+    foreach key {seconds iterations accepted rejected} {
+        set change [expr {[dict get $second $key] - [dict get $first $key]}]
+        if {$change < 0 || ($key ne "rejected" && $change == 0)} {
+            ennaf::fail "$key does not grow between the reports"
+        }
+        dict set cost $key [expr {double($change) / $samples}]
+    }
+    return $cost
 }

@@ -3,7 +3,7 @@ source [file join [file dirname [info script]] ennaf_meas.tcl]
 
 set folder [expr {[info exists env(SIGNOFF_DIR)] ? $env(SIGNOFF_DIR) : "."}]
 set path [expr {$argc > 0 ? [lindex $argv 0] : [file join $folder step.txt]}]
-set records [expr {$argc > 1 ? [lindex $argv 1] : 96}]
+set records [expr {$argc > 1 ? [lindex $argv 1] : 48}]
 set table [ennaf::read_table $path]
 set times [ennaf::column $table time]
 set sample [ennaf::column $table sample]
@@ -27,7 +27,7 @@ foreach edge $rises {
 set reads [ennaf::step_reads $table $records]
 set step [dict get $reads step]
 set rate [dict get $reads rate]
-set figures [ennaf::step_figures $step $rate]
+set figures [ennaf::extended_step_figures $step $rate]
 set codes [concat 0 [lrepeat $records 1023]]
 set fit [ennaf::fit_three_pole $codes $step 0]
 

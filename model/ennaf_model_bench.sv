@@ -79,9 +79,11 @@ module ennaf_model_bench;
         repeat (2) @(posedge sample);
         #5 rst_n = 1'b1;
         clocks = 0;
+        // done is read 1 ns after the rising edge that sets it, so the record starts at the next
+        // falling edge with the level left by the final reset
         while (!done && clocks < 400) begin
           @(posedge sample);
-          clocks++;
+          #1 clocks++;
         end
         if (!done) $fatal(1, "no done after %0d sample clocks", clocks);
         $display("cal_samples = %0d", clocks);

@@ -6,7 +6,8 @@
 set root [file dirname [file dirname [file normalize [info script]]]]
 source [file join $root meas ennaf_meas.tcl]
 
-set records 96
+# samples after the step, in the model's record and in the transistor step alike
+set records 48
 set rate 25e6
 
 # ngspice
@@ -270,7 +271,7 @@ proc main {argv} {
     if {$mode in {model recorded}} {
         set path [file join $folder model_record.txt]
         model_run $include [list +record=$path +samples=$records]
-        set model [ennaf::step_figures [read_record $path [expr {$records + 1}]] $rate]
+        set model [ennaf::extended_step_figures [read_record $path [expr {$records + 1}]] $rate]
         set model_khz [expr {[dict get $model cutoff_hz] / 1e3}]
         puts [format "model_cutoff_khz = %.3f" $model_khz]
     }
@@ -278,7 +279,7 @@ proc main {argv} {
     if {$mode eq "model"} {
         spice model_step
         lassign [transistor_step [file join $folder model_step.txt]] step transistor_rate
-        set transistor [ennaf::step_figures $step $transistor_rate]
+        set transistor [ennaf::extended_step_figures $step $transistor_rate]
         set transistor_khz [expr {[dict get $transistor cutoff_hz] / 1e3}]
         puts [format "transistor_cutoff_khz = %.3f" $transistor_khz]
         set error [expr {100.0 * ($model_khz - $transistor_khz) / $transistor_khz}]
@@ -291,7 +292,7 @@ proc main {argv} {
         set output [model_run $include [list +calibrate +record=$path +samples=$records]]
         set logic [figures $output {^(cal_samples|trim_code|range)$}]
         require $logic {cal_samples trim_code range} "the calibrated model"
-        set calibrated [ennaf::step_figures [read_record $path [expr {$records + 1}]] $rate]
+        set calibrated [ennaf::extended_step_figures [read_record $path [expr {$records + 1}]] $rate]
         puts [format "cutoff_khz = %.3f" [expr {[dict get $calibrated cutoff_hz] / 1e3}]]
         puts [format "atten_db = %.3f" [dict get $calibrated atten_db]]
         dict for {name value} $logic {

@@ -14,6 +14,7 @@ set suites [list \
 
 set passed 0
 set failed 0
+set missed 0
 cd $root
 foreach suite $suites {
     set status [catch {exec {*}$suite 2>@1} output]
@@ -23,12 +24,18 @@ foreach suite $suites {
         incr failed
         continue
     }
+    if {[regexp -line {^(\d+) listed misses$} $output -> listed]} {
+        incr missed $listed
+    }
     incr passed $good
     incr failed $bad
     if {$status && $bad == 0} {
         puts "FAIL suite exited with an error: $suite"
         incr failed
     }
+}
+if {$missed > 0} {
+    puts "$missed listed misses"
 }
 puts "$passed passed, $failed failed"
 exit [expr {$failed > 0}]

@@ -65,5 +65,4 @@ check script_failing {$status == 1 && ![regexp {=} $output]}
 lassign [stand_in no_metrics {rm $(WORK_HOME)/logs/ihp-sg13g2/ennaf_cal/base/6_report.json}] status output
 check script_no_metrics {$status == 1 && ![regexp {=} $output]}
 
-puts "$passed passed, $failed failed"
-exit [expr {$failed > 0}]
+totals

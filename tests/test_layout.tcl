@@ -12,5 +12,4 @@ fails parasitics_garbled {exec tclsh $script [file join $cases extracted_garbled
 fails parasitics_no_bridge {exec tclsh $script [file join $cases extracted_no_bridge.spice]}
 fails parasitics_missing {exec tclsh $script [file join $cases no_such_extraction.spice]}
 
-puts "$passed passed, $failed failed"
-exit [expr {$failed > 0}]
+totals

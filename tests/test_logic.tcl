@@ -59,5 +59,4 @@ puts $channel "module ennaf_cal (input logic sample"
 close $channel
 fails reset_compile_error {logic::reset_test [file join $broken ennaf_cal.sv] $broken}
 
-puts "$passed passed, $failed failed"
-exit [expr {$failed > 0}]
+totals

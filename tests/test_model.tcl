@@ -5,6 +5,7 @@ source [file join $root model model_bench.tcl]
 
 set folder [file join $root build tests model]
 file mkdir $folder
+set bench_records $records
 
 proc step_of {parameters} {
     global folder records
@@ -27,17 +28,25 @@ foreach value $record {
 }
 check model_ideal_step {$worst < 1e-6}
 check model_ideal_start {abs([lindex $record 0] - 0.2) < 1e-9}
-set figures [ennaf::step_figures $record 25e6]
-check model_ideal_cutoff {abs([dict get $figures cutoff_hz] - 239.33e3) < 0.3e3}
+set figures [ennaf::extended_step_figures $record 25e6]
+check model_ideal_cutoff {abs([dict get $figures cutoff_hz] - 239.10e3) < 0.05e3}
+check model_ideal_atten {abs([dict get $figures atten_db] - 42.65) < 0.05}
+
+# the calibrated record starts at the level left by the final reset, as the transistor reads do
+set path [file join $folder calibrated.txt]
+file delete $path
+model_run [file join $cases model_ideal] [list +calibrate +record=$path +samples=$records]
+set record [read_record $path [expr {$records + 1}]]
+check model_calibrated_start {abs([lindex $record 0] - 0.2) < 1e-9 && [lindex $record 1] > 0.2 + 1e-4}
 
 # 1 fC a share settles each stage q/Cs above the one before it: 3 mV at the output
 set records 400
 set record [step_of [file join $cases model_charge]]
 check model_charge_settles {abs([lindex $record end] - 1.003) < 20e-6}
-set records 96
 
 # transistor record: sample crossing half way down at 19 ns + 40 ns k, reset released near 100 ns,
 # out 1 V/us, so the reads are 2 ns after each fall from 139 ns on
+set records 96
 lassign [transistor_step [file join $cases model_step_table.txt]] step step_rate
 check transistor_first_read {abs([lindex $step 0] - 0.141) < 1e-6}
 check transistor_last_read {abs([lindex $step end] - 3.981) < 1e-6}
@@ -45,7 +54,10 @@ check transistor_reads {[llength $step] == 97}
 check transistor_rate {abs($step_rate - 25e6) < 1}
 set records 200
 fails transistor_short_record {transistor_step [file join $cases model_step_table.txt]}
-set records 96
+set records $bench_records
+lassign [transistor_step [file join $cases model_step_table.txt]] step step_rate
+check transistor_bench_reads {[llength $step] == $bench_records + 1}
+check transistor_bench_last_read {abs([lindex $step end] - (0.141 + 0.04 * $bench_records)) < 1e-6}
 fails transistor_missing_table {transistor_step [file join $cases no_such_table.txt]}
 fails transistor_garbled_table {transistor_step [file join $cases garbled_table.txt]}
 
@@ -65,5 +77,4 @@ check weights_sigma {$spread > 0.0014 && $spread < 0.0032}
 check weights_repeat {$weights eq [mismatch_weights 1]}
 check weights_seed {$weights ne [mismatch_weights 2]}
 
-puts "$passed passed, $failed failed"
-exit [expr {$failed > 0}]
+totals

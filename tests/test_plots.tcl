@@ -44,6 +44,28 @@ fails step_missing_table {ennaf::step_reads [ennaf::read_table [file join $folde
 write_table [file join $folder step_no_done.txt] [lreplace $names 3 3 v(ready)] $rows
 fails step_no_done {ennaf::step_reads [ennaf::read_table [file join $folder step_no_done.txt]]}
 
+# the same clocks with out stepping as three poles at 8/9 after done, moving 20 ns ahead of
+# each read, to beyond the reads of the bench's count
+set pole [expr {8.0 / 9.0}]
+set response [ideal_step $pole 0.2 1.0 120]
+set rows {}
+for {set t 0} {$t <= 2400} {incr t} {
+    set sample [expr {$t % 40 < 20 ? 1.2 : 0.0}]
+    set done [expr {$t > 101 ? 1.2 : ($t == 101 ? 0.6 : 0.0)}]
+    set bits [lmap bit {1 1 0 0 1} {expr {$t > 301 ? 1.2 * $bit : 1.2 * (1 - $bit)}}]
+    set shares [expr {max(0, int(floor(($t - 121.5) / 40.0)))}]
+    lappend rows [concat [expr {$t * 1e-9}] $sample [lindex $response $shares] $done 1.2 $bits 0 0]
+}
+set table [file join $folder step_ideal.txt]
+write_table $table $names $rows
+set reads [corner_step $table]
+check corner_reads {[llength [dict get $reads step]] == 49}
+check corner_first_read {[near [lindex [dict get $reads step] 0] 0.2 1e-12]}
+check corner_cutoff {[near [dict get $reads cutoff_hz] 239.10e3 0.05e3]}
+check corner_atten {[near [dict get $reads atten_db] 42.65 0.05]}
+check corner_trim {[dict get $reads trim] == 19}
+fails corner_short_table {corner_step [file join $folder step.txt]}
+
 # dnl bench: each code on the bus from 20 ns to 39 ns after it is set, +0.5 LSB at code 16 and -0.25 LSB at 512; a code set again later
 # at another level is not read
 set lsb 0.7e-3
@@ -152,5 +174,4 @@ fails render_error {render broken "plot no_such_function(x)"}
 write_data [file join $folder empty.dat] {}
 fails render_warning {render empty "plot [quoted [file join $folder empty.dat]] using 1:2, x"}
 
-puts "$passed passed, $failed failed"
-exit [expr {$failed > 0}]
+totals
