@@ -8,10 +8,11 @@ module ennaf_codes (
 
   // 0: ramp, steps and sine; 1: DNL codes; 2: full scale after the reset
   parameter int mode = 0;
-  parameter int reset_samples = 6;
-  parameter int ramp_samples = 40;
-  parameter int hold_samples = 24;
-  parameter int sine_samples = 80;
+  // lengths as in the parameters of benches/whole.sp
+  parameter int reset_samples = 4;
+  parameter int ramp_samples = 32;
+  parameter int hold_samples = 12;
+  parameter int sine_samples = 64;
 
   localparam real PI = 3.141592653589793;
 

@@ -1,19 +1,6 @@
 Ennaf model block run: the whole circuit at trim code 16, the reset released on a full-scale code
 .include $ROOT/cells/ennaf.spice
-* supply ramp, references and clock
-vsupply supply 0 pwl(0 0 200n {vdd})
-rsupply supply vdd 1
-* bench drivers on their own supply, so power counts the device alone
-vdrive drive_source 0 pwl(0 0 200n {vdd})
-rdrive drive_source vdd_drive 1
-vrefh_source vrefh_source 0 {vrefh}
-rrefh vrefh_source vrefh 50
-vrefl_source vrefl_source 0 {vrefl}
-rrefl vrefl_source vrefl 50
-vmid_source vmid_source 0 {vmid}
-rmid vmid_source vmid 50
-vclock clock_source 0 pulse(0 {vdd} 300n 100p 100p 4.9n 10n)
-rclock clock_source clk 50
+.include $ROOT/benches/sources.inc
 
 * code held at full scale by one buffer: the step is the release of the final reset
 xcode code_high vdd_drive vdd_drive 0 sg13g2_buf_1
@@ -41,8 +28,8 @@ xdut vdd 0 vrefh vrefl vmid clk code_high code_high code_high code_high code_hig
 xload out 0 cap_cmim w=14.1u l=14.1u
 
 .option method=gear klu
-* the release and 97 reads of the step
-.tran 100p 4.5u 0 0.5n
+* the release and 49 reads of the step
+.tran 100p 2.56u 0 0.5n
 .save v(sample) v(out) v(cireset)
 .control
 set num_threads=1

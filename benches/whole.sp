@@ -1,23 +1,11 @@
 Ennaf whole bench: ramp, full-scale steps and sine at trim code 16
 .include $ROOT/cells/ennaf.spice
-.param reset_samples=6 ramp_samples=40 hold_samples=24 sine_samples=80
+* lengths as in the code pattern of benches/ennaf_codes.sv
+.param reset_samples=4 ramp_samples=32 hold_samples=12 sine_samples=64
 .param sine_start={300n + 40n * (reset_samples + ramp_samples + 3 * hold_samples) + 40n}
 .param sine_end={sine_start + 40n * sine_samples}
 .param stop_time={sine_end + 100n}
-* supply ramp, references and clock
-vsupply supply 0 pwl(0 0 200n {vdd})
-rsupply supply vdd 1
-* bench drivers on their own supply, so power counts the device alone
-vdrive drive_source 0 pwl(0 0 200n {vdd})
-rdrive drive_source vdd_drive 1
-vrefh_source vrefh_source 0 {vrefh}
-rrefh vrefh_source vrefh 50
-vrefl_source vrefl_source 0 {vrefl}
-rrefl vrefl_source vrefl 50
-vmid_source vmid_source 0 {vmid}
-rmid vmid_source vmid 50
-vclock clock_source 0 pulse(0 {vdd} 300n 100p 100p 4.9n 10n)
-rclock clock_source clk 50
+.include $ROOT/benches/sources.inc
 
 * code lines and reset from the baseband pattern, clocked by sample
 acode_in [sample] [sample_d] to_logic
