@@ -1,14 +1,14 @@
 Ennaf DNL bench: DAC core driven like ennaf_dac_logic, select gates as load
 .include $ROOT/cells/ennaf_share.spice
 
-* supply ramp and references
+* supply ramp, then the references
 vsupply supply 0 pwl(0 0 200n {vdd})
 rsupply supply vdd 1
 vdrive drive_source 0 pwl(0 0 200n {vdd})
 rdrive drive_source vdd_drive 1
-vrefh_source vrefh_source 0 {vrefh}
+vrefh_source vrefh_source 0 pwl(0 0 200n 0 250n {vrefh})
 rrefh vrefh_source vrefh 50
-vrefl_source vrefl_source 0 {vrefl}
+vrefl_source vrefl_source 0 pwl(0 0 200n 0 250n {vrefl})
 rrefl vrefl_source vrefl 50
 xdecouple_high vrefh 0 cap_cmim w=81.6u l=81.6u
 xdecouple_low vrefl 0 cap_cmim w=81.6u l=81.6u
@@ -170,7 +170,8 @@ xcore dmb0 dmb1 dmb2 dmb3 dmb4 dmb5 dmb6 dmb7 dmb8 dmb9 dmb10 dmb11 dmb12 dmb13 
 xshare bus ci1 ci2 ci3 phi1e static_low static_high static_low static_high static_low static_high static_high vrefl vdd 0
 + ennaf_share
 
-.option method=gear klu
+* trapezoidal integration, a fifth faster than gear here with the same DNL
+.option method=trap klu
 * keeps the analog step control that ngspice otherwise tightens for the bridges
 .option xtrtol=7
 .tran 100p 1.9u 0 0.5n
