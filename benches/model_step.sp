@@ -28,8 +28,8 @@ xdut vdd 0 vrefh vrefl vmid clk code_high code_high code_high code_high code_hig
 xload out 0 cap_cmim w=14.1u l=14.1u
 
 .option method=gear klu
-* the release and 49 reads of the step
-.tran 100p 2.56u 0 0.5n
+* the release and 73 reads of the step
+.tran 100p 3.54u 0 0.5n
 .save v(sample) v(out) v(cireset)
 .control
 set num_threads=1

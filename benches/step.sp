@@ -1,8 +1,8 @@
 Ennaf step bench: calibration by ennaf_cal, then the step at the calibrated code
 .include $ROOT/benches/step_circuit.inc
 
-* 130 samples of calibration and 48 of the step after done
-.tran 100p 7.68u 0 0.5n
+* 130 samples of calibration and 72 of the step after done
+.tran 100p 8.64u 0 0.5n
 .save v(sample) v(out) v(done_d) v(rst_source) v(trim0) v(trim1) v(trim2) v(trim3) v(trim4) v(compare) v(decision)
 .control
 set num_threads=1

@@ -3,7 +3,11 @@ package require math::linearalgebra
 package require math::optimize
 package require math::fourier
 
-namespace eval ennaf {}
+namespace eval ennaf {
+    # Samples of a step read after the step. The read continues them by the fitted tail, and on
+    # transistor steps 72 samples read within 0.1% of 96 without it, where 48 read 0.3% low.
+    variable step_samples 72
+}
 
 proc ennaf::fail {message} {
     return -code error -errorcode {ENNAF MEAS} $message
@@ -565,7 +569,10 @@ proc ennaf::reads_after {table start records} {
 }
 
 # the calibrated step after done, and the trim code at its last read
-proc ennaf::step_reads {table {records 48}} {
+proc ennaf::step_reads {table {records {}}} {
+    if {$records eq {}} {
+        set records $ennaf::step_samples
+    }
     set times [ennaf::column $table time]
     set done [lindex [ennaf::rising_edges $times [ennaf::column $table done_d]] 0]
     if {$done eq {}} {

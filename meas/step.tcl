@@ -3,7 +3,7 @@ source [file join [file dirname [info script]] ennaf_meas.tcl]
 
 set folder [expr {[info exists env(SIGNOFF_DIR)] ? $env(SIGNOFF_DIR) : "."}]
 set path [expr {$argc > 0 ? [lindex $argv 0] : [file join $folder step.txt]}]
-set records [expr {$argc > 1 ? [lindex $argv 1] : 48}]
+set records [expr {$argc > 1 ? [lindex $argv 1] : $ennaf::step_samples}]
 set table [ennaf::read_table $path]
 set times [ennaf::column $table time]
 set sample [ennaf::column $table sample]

@@ -7,7 +7,7 @@ set root [file dirname [file dirname [file normalize [info script]]]]
 source [file join $root meas ennaf_meas.tcl]
 
 # samples after the step, in the model's record and in the transistor step alike
-set records 48
+set records $ennaf::step_samples
 set rate 25e6
 
 # ngspice

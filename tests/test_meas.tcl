@@ -107,14 +107,14 @@ proc rippled_step {count phase} {
         expr {$n == 0 ? $value : $value + 2.0 * $lsb * exp(-$n / 25.0) * sin($omega * $n + $phase)}
     }
 }
-# At 45 and 270 degrees the long record reads 37.3 and 37.6 dB, and the ripple left after 48
-# samples (about 0.3 LSB) is not in the fitted tail, so the short read gives 38.6 and 38.8 dB.
-lappend listed_misses ripple_45 ripple_270
+# At 270 degrees the long record reads 37.6 dB, and the ripple left at the end of the record
+# (about 0.1 LSB) is not in the fitted tail, so the short read gives 38.0 dB.
+lappend listed_misses ripple_270
 set below 0
 foreach degrees {0 45 90 135 180 225 270 315} {
     set phase [expr {$degrees * acos(-1.0) / 180.0}]
     set long [dict get [ennaf::step_figures [rippled_step 400 $phase] 25e6] atten_db]
-    set short [dict get [ennaf::extended_step_figures [rippled_step 48 $phase] 25e6] atten_db]
+    set short [dict get [ennaf::extended_step_figures [rippled_step $ennaf::step_samples $phase] 25e6] atten_db]
     incr below [expr {$long < 38.0}]
     check "ripple_$degrees" [format {(%.2f < 38.0) == (%.2f < 38.0)} $short $long]
 }

@@ -49,7 +49,7 @@ fails step_no_done {ennaf::step_reads [ennaf::read_table [file join $folder step
 set pole [expr {8.0 / 9.0}]
 set response [ideal_step $pole 0.2 1.0 120]
 set rows {}
-for {set t 0} {$t <= 2400} {incr t} {
+for {set t 0} {$t <= 3600} {incr t} {
     set sample [expr {$t % 40 < 20 ? 1.2 : 0.0}]
     set done [expr {$t > 101 ? 1.2 : ($t == 101 ? 0.6 : 0.0)}]
     set bits [lmap bit {1 1 0 0 1} {expr {$t > 301 ? 1.2 * $bit : 1.2 * (1 - $bit)}}]
@@ -59,7 +59,7 @@ for {set t 0} {$t <= 2400} {incr t} {
 set table [file join $folder step_ideal.txt]
 write_table $table $names $rows
 set reads [corner_step $table]
-check corner_reads {[llength [dict get $reads step]] == 49}
+check corner_reads {[llength [dict get $reads step]] == $ennaf::step_samples + 1}
 check corner_first_read {[near [lindex [dict get $reads step] 0] 0.2 1e-12]}
 check corner_cutoff {[near [dict get $reads cutoff_hz] 239.10e3 0.05e3]}
 check corner_atten {[near [dict get $reads atten_db] 42.65 0.05]}
