@@ -94,6 +94,7 @@ PLOT_SFDR ?= $(BUILD)/signoff/ennaf/spec/sfdr/typical/sfdr_record.txt
 PLOT_SFDR_LABEL ?= sfdr bench at typical
 .PHONY: plots
 plots:
+	[ -x /usr/bin/gnuplot ] || { apt-get update -qq && apt-get install -y -qq gnuplot-nox; }
 	tclsh doc/plots.tcl --ci $(PLOT_CI) --ci-label "$(PLOT_CI_LABEL)" --sfdr $(PLOT_SFDR) --sfdr-label "$(PLOT_SFDR_LABEL)"
 
 # layout picture for the documentation

@@ -170,6 +170,8 @@ fails options_missing {options {--ci b --ci-label x --sfdr r}}
 fails options_empty {options {--ci b --ci-label "" --sfdr r --sfdr-label y}}
 fails options_unknown {options {--ci b --ci-label x --sfdr r --sfdr-label y --out z}}
 fails plots_no_build {plots [list --ci [file join $folder no_such_build] --ci-label x --sfdr r --sfdr-label y]}
+render good "plot sin(x)"
+check render_good {[file size [file join $folder good.png]] > 1000}
 fails render_error {render broken "plot no_such_function(x)"}
 write_data [file join $folder empty.dat] {}
 fails render_warning {render empty "plot [quoted [file join $folder empty.dat]] using 1:2, x"}
