@@ -131,8 +131,9 @@ proc ennaf::least_squares {columns targets} {
     }]]
 }
 
-# output = offset + gain * recursion(codes) + start * recursion(zero input, states at 1)
-proc ennaf::fit_at_pole {pole codes outputs with_start} {
+# output = offset + gain * recursion(codes) + start * recursion(zero input, states at 1), fitted
+# over the outputs from sample first on, with the recursion run from the first code
+proc ennaf::fit_at_pole {pole codes outputs with_start {first 0}} {
     set count [llength $outputs]
     set ones [lrepeat $count 1.0]
     set driven [ennaf::three_pole $pole $codes]
@@ -140,11 +141,11 @@ proc ennaf::fit_at_pole {pole codes outputs with_start} {
     if {$with_start} {
         lappend columns [ennaf::three_pole $pole [lrepeat $count 0.0] 1.0]
     }
-    set parameters [ennaf::least_squares $columns $outputs]
+    set parameters [ennaf::least_squares [lmap column $columns {lrange $column $first end}] \
+        [lrange $outputs $first end]]
     set squares 0.0
     set worst 0.0
-    set fitted {}
-    for {set n 0} {$n < $count} {incr n} {
+    for {set n $first} {$n < $count} {incr n} {
         set model 0.0
         foreach column $columns parameter $parameters {
             set model [expr {$model + $parameter * [lindex $column $n]}]
@@ -156,21 +157,21 @@ proc ennaf::fit_at_pole {pole codes outputs with_start} {
         }
     }
     return [dict create pole $pole offset [lindex $parameters 0] gain [lindex $parameters 1] \
-        rms [expr {sqrt($squares / $count)}] worst $worst]
+        rms [expr {sqrt($squares / ($count - $first))}] worst $worst]
 }
 
 # pole by Brent's search of the rms error; worst error in LSB of the fitted gain
-proc ennaf::fit_three_pole {codes outputs {with_start 1} {low 0.5} {high 0.995}} {
-    if {[llength $codes] != [llength $outputs] || [llength $outputs] < 8} {
-        ennaf::fail "fit needs equal code and output records of 8 or more samples"
+proc ennaf::fit_three_pole {codes outputs {with_start 1} {low 0.5} {high 0.995} {first 0}} {
+    if {[llength $codes] != [llength $outputs] || [llength $outputs] - $first < 8} {
+        ennaf::fail "fit needs equal code and output records of 8 or more fitted samples"
     }
-    set rms {{codes outputs with_start pole} {
-        dict get [ennaf::fit_at_pole $pole $codes $outputs $with_start] rms
+    set rms {{codes outputs with_start first pole} {
+        dict get [ennaf::fit_at_pole $pole $codes $outputs $with_start $first] rms
     }}
     # tighter than tcllib's default tolerance, which moves error_lsb in its fourth decimal
-    lassign [math::optimize::min_bound_1d [list apply $rms $codes $outputs $with_start] $low $high \
-        -relerror 1e-9 -abserror 1e-12] pole
-    set fit [ennaf::fit_at_pole $pole $codes $outputs $with_start]
+    lassign [math::optimize::min_bound_1d [list apply $rms $codes $outputs $with_start $first] \
+        $low $high -relerror 1e-9 -abserror 1e-12] pole
+    set fit [ennaf::fit_at_pole $pole $codes $outputs $with_start $first]
     set gain [dict get $fit gain]
     if {$gain <= 0} {
         ennaf::fail "fitted gain $gain is not positive"
@@ -246,12 +247,18 @@ proc ennaf::extend_step {step {length 1024}} {
     if {[lindex $step end] <= [lindex $step 0]} {
         ennaf::fail "step does not rise"
     }
+    if {$count >= $length} {
+        return $step
+    }
 
+    # The tail is fitted to the second half of the record, which its slowest settling sets. A
+    # transistor step is no exact three-pole step (ci3 is the larger, and the select-gate charge
+    # follows the level), and a tail fitted to its rise reads 72 samples 0.07% to 0.16% low.
     set low 0.5
     set high 0.995
     set last [expr {$count - 1}]
     set codes [concat 0 [lrepeat $last 1023]]
-    set fit [ennaf::fit_three_pole $codes $step 0 $low $high]
+    set fit [ennaf::fit_three_pole $codes $step 0 $low $high [expr {$count / 2}]]
 
     # a pole on a bound of the search means the record is no three-pole step
     set pole [dict get $fit pole]

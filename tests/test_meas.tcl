@@ -68,6 +68,30 @@ foreach {pole count} [list 0.8 32 [expr {8.0 / 9.0}] 48 [expr {16.0 / 17.0}] 96]
 
 set pole [expr {8.0 / 9.0}]
 
+# unequal poles (ci3 the larger): the tail fitted to the second half of 72 samples reads the
+# cutoff of the long record within 0.005%, where a fit over the whole rise reads it 0.012% high
+proc unequal_step {pole third count} {
+    lassign {0.2 0.2 0.2} v1 v2 v3
+    set response [list 0.2]
+    for {set n 0} {$n < $count} {incr n} {
+        set v1 [expr {$pole * $v1 + (1.0 - $pole) * 1.0}]
+        set v2 [expr {$pole * $v2 + (1.0 - $pole) * $v1}]
+        set v3 [expr {$third * $v3 + (1.0 - $third) * $v2}]
+        lappend response $v3
+    }
+    return $response
+}
+set long [ennaf::step_figures [unequal_step 0.885 0.892 1000] 25e6]
+set short [ennaf::extended_step_figures [unequal_step 0.885 0.892 72] 25e6]
+check extended_unequal_poles {[near [dict get $short cutoff_hz] [dict get $long cutoff_hz] \
+    [expr {1e-4 * [dict get $long cutoff_hz]}]]}
+
+# fit over the samples from first on, the recursion run from the start
+set step [step_response [expr {8.0 / 9.0}] 72]
+set fit [ennaf::fit_three_pole [concat 0 [lrepeat 72 1023]] $step 0 0.5 0.995 36]
+check fit_window_pole {[near [dict get $fit pole] [expr {8.0 / 9.0}] 1e-6]}
+fails fit_window_too_late {ennaf::fit_three_pole [concat 0 [lrepeat 72 1023]] $step 0 0.5 0.995 70}
+
 # the tail of a known step, the record itself left as it was and joined without a step
 set short [step_response $pole 48]
 set long [step_response $pole 1023]
