@@ -11,7 +11,7 @@ module ennaf_codes (
   // lengths as in the parameters of benches/whole.sp
   parameter int reset_samples = 4;
   parameter int ramp_samples = 32;
-  parameter int hold_samples = 12;
+  parameter int hold_samples = 8;
   parameter int sine_samples = 80;
 
   localparam real PI = 3.141592653589793;

@@ -1,7 +1,7 @@
 Ennaf whole bench: ramp, full-scale steps and sine at trim code 16
 .include $ROOT/cells/ennaf.spice
 * lengths as in the code pattern of benches/ennaf_codes.sv
-.param reset_samples=4 ramp_samples=32 hold_samples=12 sine_samples=80
+.param reset_samples=4 ramp_samples=32 hold_samples=8 sine_samples=80
 .param sine_start={300n + 40n * (reset_samples + ramp_samples + 3 * hold_samples) + 40n}
 .param sine_end={sine_start + 40n * sine_samples}
 .param stop_time={sine_end + 100n}
