@@ -129,8 +129,8 @@ Ports
      - asynchronous reset, active low, released on a sample edge
    * - start
      - input
-     - starts a calibration; taken only while no calibration or ratio change
-       is running
+     - starts a calibration; ignored while a calibration runs, and held
+       until a ratio change ends
    * - decision
      - input
      - comparator result
@@ -211,17 +211,31 @@ Ratio and trim move only in a sample whose reset is already in force, with one
 exception: rst_n returns trim to 16 and Ci/Cs to 8 at once, as cireset rises,
 and the banks are reset from the next phase 1. The calibration that follows
 the release of rst_n begins with a reset of every Ci. A start during a
-calibration or a ratio change is not taken.
+calibration is ignored. A start during a ratio change is held, and the
+calibration begins one sample after the change releases cireset.
+
+Power-up
+~~~~~~~~
+
+vdd comes up first. vrefh, vrefl and vmid are applied once vdd is within its
+range and are removed before it at power-down, because a reference above an
+unpowered vdd forward-biases the n-wells of the precharge switches and of the
+comparator's input pair. The clock may start once the references have
+settled. The benches ramp
+vdd from 0 V in 200 ns, apply the references from 200 to 250 ns and start the
+clock at 300 ns.
 
 Electrical characteristics
 --------------------------
 
 Every row is met at every corner of the specification: typical (tt, 1.2 V,
 27 C), slow_cold (ss, 1.14 V, -20 C, MIM and resistors wcs) and fast_hot (ff,
-1.26 V, 85 C, bcs). Every figure comes from the clean-clone CI run of commit 4e48fd5, whose
-circuits are the ones described here, except the model bench's transistor
-step at slow_cold. That run stopped during its supply ramp in CI, and the
-deck, mended since, was run again alone on the same netlists (named below).
+1.26 V, 85 C, bcs). Every figure comes from the clean-clone CI run of commit
+519965b, whose circuits are the ones described here. The step, model and
+calibration figures are read again from that run's records with the current
+step read, whose fitted tail follows the second half of the record. The
+whole bench's figures come from its pattern in that run, with holds of 12
+samples around the full-scale steps, where the current bench holds 8.
 ennaf_dac_core is simulated from its extracted layout (capacitance only) and
 every other block from its schematic with estimated wire loads. The model
 takes its parameters from block runs of the same netlists at each corner.
@@ -238,151 +252,152 @@ takes its parameters from block runs of the same netlists at each corner.
      - Source and run
    * - cutoff after calibration, Ci/Cs = 8
      - 228 to 252 kHz
-     - 244.4 kHz
-     - 241.5 kHz
      - 244.2 kHz
-     - step bench, CI 4e48fd5
+     - 241.3 kHz
+     - 244.0 kHz
+     - step bench, CI 519965b
    * - trim code after calibration
      -
      - 19
      - 20
      - 20
-     - step bench, CI 4e48fd5
+     - step bench, CI 519965b
    * - attenuation at 2.4 MHz against 10 kHz
      - at least 38 dB
-     - 42.7 dB
-     - 43.2 dB
      - 42.6 dB
-     - step bench, CI 4e48fd5
+     - 43.0 dB
+     - 42.5 dB
+     - step bench, CI 519965b
    * - calibration time
      - at most 200 sample clocks
      - 130
      - 130
      - 130
-     - step bench with ennaf_cal, CI 4e48fd5
-   * - step against the fitted three-pole recursion
+     - step bench with ennaf_cal, CI 519965b
+   * - step against the fitted three-pole recursion, 72 samples
      - at most 4 LSB
-     - 0.53 LSB
-     - 1.10 LSB
-     - 0.43 LSB
-     - step bench, CI 4e48fd5
+     - 0.62 LSB
+     - 1.21 LSB
+     - 0.39 LSB
+     - step bench, CI 519965b
    * - ramp, steps and sine against the recursion
      - at most 4 LSB
-     - 1.15 LSB
+     - 1.16 LSB
      -
      -
-     - whole bench, CI 4e48fd5
+     - whole bench, CI 519965b
    * - power, full-swing sine
      - at most 300 µW
-     - 90.5 µW
+     - 91.2 µW
      -
      -
-     - whole bench, CI 4e48fd5
+     - whole bench, CI 519965b
    * - DNL untrimmed, 30 mismatch samples
      - at most 0.75 LSB
-     - 0.303 LSB
+     - 0.328 LSB
      -
      -
-     - dnl bench, CI 4e48fd5
+     - dnl bench, CI 519965b
    * - DNL of the core alone
      - at most 0.75 LSB
-     - 0.145 LSB
-     - 0.277 LSB
-     - 0.160 LSB
-     - dnl bench, analog configuration, CI 4e48fd5
+     - 0.142 LSB
+     - 0.305 LSB
+     - 0.161 LSB
+     - dnl bench, analog configuration, CI 519965b
    * - noise at 10 MHz, Ci/Cs = 4, 0.4 V tone
      - at most -152 dBc/Hz
      - -159.3 dBc/Hz
      - -160.5 dBc/Hz
      - -158.2 dBc/Hz
-     - kT/C from block capacitances, noise bench, CI 4e48fd5
+     - kT/C from block capacitances, noise bench, CI 519965b
    * - model cutoff against transistors, trim 16
      - within 3%
-     - -0.24%
-     - -0.33%
+     - -0.26%
+     - -0.35%
      - -0.32%
-     - model bench (model and its block runs against a 96-sample transistor
-       step), CI 4e48fd5; at slow_cold the mended step deck run alone with
-       ngspice on the netlists of that run (transistors 248.0 kHz, model
-       247.2 kHz)
+     - model bench (model and its block runs against a transistor step of
+       72 samples), CI 519965b: transistors 249.32, 247.96 and 251.01 kHz,
+       model 248.68, 247.10 and 250.20 kHz
    * - model cutoff after calibration (own row)
      - 228 to 252 kHz
-     - 240.8 kHz
-     - 239.4 kHz
-     - 242.2 kHz
+     - 240.2 kHz
+     - 238.7 kHz
+     - 241.6 kHz
      - calibration bench (block runs and the model with ennaf_cal),
-       CI 4e48fd5
+       CI 519965b
    * - SFDR to 12.5 MHz, 30.5 kHz tone (stretch)
      - at least 60 dBc
      - 72.8 dBc
      - 59.1 dBc
      - 64.9 dBc
-     - sfdr bench, model with MIM mismatch, CI 4e48fd5
+     - sfdr bench, model with MIM mismatch, CI 519965b
    * - bank leakage at 1.0 V (own row)
      - at most 20 nA
      - 4.3 nA
      - 3.9 nA
      - 11.2 nA
-     - share bench, schematic, CI 4e48fd5
+     - share bench, schematic, CI 519965b
    * - select-gate oxide, thin devices (own row)
      - at most 1.65 V
      - 1.47 V
      - 1.38 V
      - 1.55 V
-     - share bench, schematic, CI 4e48fd5
+     - share bench, schematic, CI 519965b
    * - comparator offset, 30 mismatch samples (own row)
      - within ±6 mV, mean ± 3 sigma
      - -5.13 to +5.42 mV
      -
      -
-     - comparator bench, schematic, CI 4e48fd5
+     - comparator bench, schematic, CI 519965b
    * - logic bench failures
      - 0
-     - 0 of 1,173 checks
+     - 0 of 1,225 checks
      -
      -
-     - logic bench, Icarus, CI 4e48fd5
+     - logic bench, Icarus, CI 519965b
    * - unknown outputs after reset
      - 0
      - 0
      -
      -
-     - reset test, Icarus, CI 4e48fd5
+     - reset test, Icarus, CI 519965b
    * - setup slack, slow and fast with 5% derate
      - at least 0 ns
-     - 7.886 ns
+     - 8.050 ns
      -
      -
-     - flow bench, routed ennaf_cal, CI 4e48fd5
+     - flow bench, routed ennaf_cal, CI 519965b
    * - hold slack, slow and fast with 5% derate
      - at least 0 ns
-     - 0.136 ns
+     - 0.131 ns
      -
      -
-     - flow bench, routed ennaf_cal, CI 4e48fd5
+     - flow bench, routed ennaf_cal, CI 519965b
    * - routing DRC violations
      - 0
      - 0
      -
      -
-     - flow bench, CI 4e48fd5
+     - flow bench, CI 519965b
 
 Power and the limits of the specification at the typical corner only (power,
 the whole-circuit function, the logic and the flow) are given there alone. The
 model's cutoff at trim code 16 is compared with the transistors at the same
-corner and code. The model reads the transistors' step 0.24% to 0.33% low at trim code 16. After
+corner and code. The model reads the transistors' step 0.26% to 0.35% low at trim code 16. After
 calibration the model lands at trim code 21 at every corner, one or two codes
 above the transistors, and its cutoff about 1.5% lower. The model holds
 neither the leakage of the banks nor the comparator's kickback, both of which
 the transistors carry at the compare. The SFDR meets the stretch row at
 typical and fast_hot; at slow_cold the second harmonic of the level-dependent
-select-gate charge reaches -59.1 dBc.
+select-gate charge reaches -59.1 dBc. The DNL bench integrates
+trapezoidally, which reads the core's DNL at slow_cold 0.03 LSB higher than
+gear (0.305 against 0.277 LSB).
 
 .. figure:: step_corners.png
 
-   Calibrated step at Ci/Cs = 8 at the three corners, from the step bench of
-   the CI run of commit 4e48fd5 (extracted core, other blocks schematic), with
-   the ideal three-pole response at a = 8/9.
+   Calibrated step at Ci/Cs = 8 at the three corners, 72 samples after done,
+   from the step bench of the CI run of commit 519965b (extracted core, other
+   blocks schematic), with the ideal three-pole response at a = 8/9.
 
 .. figure:: filter_response.png
 
@@ -396,23 +411,25 @@ select-gate charge reaches -59.1 dBc.
 
    Spectrum of the model's output for a full-swing 30.5 kHz tone, 8192
    samples with a 4-term Blackman-Harris window, unit weights drawn from the
-   kit's MIM mismatch (sfdr bench at typical). Spurs within 4 bins (12 kHz) of
-   the carrier fall in its main lobe and are not seen.
+   kit's MIM mismatch (sfdr bench at typical, CI run of 519965b). Spurs
+   within 4 bins (12 kHz) of the carrier fall in its main lobe and are not
+   seen.
 
 .. figure:: dnl_transitions.png
 
    DNL at the 36 segment transitions and bridge carries of the extracted core
    without mismatch at the three corners, from the dnl bench of the core's
-   analog configuration in the CI run of commit 4e48fd5.
+   analog configuration in the CI run of commit 519965b.
 
 Mismatch and crossed corners
 ----------------------------
 
-Over 30 fixed-seed mismatch samples the untrimmed DNL is at most 0.303 LSB
-(dnl bench, extracted core, CI 4e48fd5). Over 8 fixed-seed mismatch samples at
+Over 30 fixed-seed mismatch samples the untrimmed DNL is at most 0.328 LSB
+(dnl bench, extracted core, CI 519965b). Over 8 fixed-seed mismatch samples at
 typical the calibrated cutoff of the whole circuit is 241.2 to 246.0 kHz
 (sigma 1.51 kHz) at trim codes 18 to 21 (``make cutoff-mismatch``, extracted
-core).
+core). That sweep was recorded with the earlier read of 96 samples and was
+not run again.
 
 The block benches were run once at the crossings that the specification's
 ranges allow beyond the three corners: ss at 1.14 V and 85 C, ff at 1.14 V and
@@ -438,8 +455,8 @@ Area
      - 25,884 µm²
      - drawn layout, DRC clean and LVS matched
    * - ennaf_cal
-     - 4,106 µm² of cells, 289 cells
-     - routed by the OpenROAD flow, CI 4e48fd5
+     - 4,093 µm² of cells, 282 cells
+     - routed by the OpenROAD flow, CI 519965b
    * - other blocks
      - not drawn
      -

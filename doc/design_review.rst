@@ -224,8 +224,12 @@ for faults that the corners and the mismatch run would show.
        gate oxide against the 1.65 V that the kit allows for a 1.2 V MOS.
      - The control devices of each bootstrap are thick oxide, which holds
        every thin-oxide device at or under 1.55 V gate to source or drain at
-       every corner. Gate to bulk still reaches about 2.0 V while the channel
-       is inverted, and stays an open item.
+       every corner. The kit states its limit as VGS ≤ 1.65 V (SG13G2 Process
+       Specification, Section 2.1). Gate to bulk of xmn, xin and xxn reaches
+       1.91 to 2.01 V only while their channels are inverted, and the
+       inversion layer then stands between gate and bulk, so the oxide sees
+       gate to channel, which lies between gate to source and gate to drain
+       and so under 1.55 V. The item is closed on that analysis.
      - Row select_gate_oxide of the project's own (share bench, every
        corner).
    * - 19
@@ -254,8 +258,9 @@ Review of the plan for the drawn core and the model
        slowest fault. A fault aimed at a whole-circuit row would rerun it at
        every corner and take CI past 120 minutes.
      - Every fault is aimed at a row of minutes, the two configurations run
-       side by side, the step record ends 96 samples after done, and the DNL
-       and noise figures come from block runs.
+       side by side, the step record ends 72 samples after done and is read
+       over a fitted tail, and the DNL and noise figures come from block
+       runs.
      - CI time printed by .ci/run; CPU minutes of each bench in the README.
    * - 21
      - serious
@@ -266,7 +271,10 @@ Review of the plan for the drawn core and the model
      - Cb is sized for a mean DNL of zero over the 31 MSB transitions of the
        extracted core at typical, and checked at both extreme corners.
      - Row core_dnl (extracted core, every corner); row dnl (30 samples); the
-       layout script prints the wiring part of CpL and Cc.
+       layout script prints the wiring part of CpL and Cc. The drawn core
+       holds 0.42 Cu of wiring on the bridge node against the 0.2 Cu first
+       budgeted, which the plan no longer budgets, because Cb is sized on the
+       extraction and core_dnl is met at every corner.
    * - 22
      - moderate
      - A circuit fault planted in the core's schematic alone only fails LVS,
@@ -294,3 +302,105 @@ Review of the plan for the drawn core and the model
        in a row of the project's own.
      - Fault segment_drawn_small (second 4 Cs segment of every bank drawn
        38.4 µm square), caught by row calibrated_model_cutoff.
+
+Review of the plan beyond the specification
+-------------------------------------------
+
+With the specification built and signed off, the next steps of the plan
+(verification cost, calibrated modes, a centred calibration, the model's
+compare path, drawn banks and sharing network) were read once more. Rows
+whose covering run does not exist yet are listed in ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 10 34 30 22
+
+   * - #
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - 25
+     - serious
+     - CI time against the calibration floor. The step run at slow_cold
+       calibrates for 130 samples before it records any step sample, 39 to
+       46 minutes on the slower host, and a larger time step alone saved 3%
+       of the CPU time.
+     - CI is budgeted in CPU minutes, with every bench's time-out at twice
+       its time. Fewer whole-circuit samples (the step record, the model's
+       transistor step and the whole pattern) and a cheaper sample where a
+       setting keeps every figure.
+     - CPU minutes printed by .ci/run; the profile bench (``make profile``)
+       for the cost of a sample at each corner. The ci_time item stays in
+       ``signoff/pending`` while the budget is missed.
+   * - 26
+     - serious
+     - A window of ±2% for every corner and mismatch sample is narrower than
+       the spread of the calibrated cutoff (241.5 to 244.4 kHz over the
+       corners, sigma 1.51 kHz over mismatch).
+     - Each corner without mismatch within ±1% of 240 kHz, and mean ± 3 sigma
+       of the mismatch sweep within ±3%.
+     - Not built yet (centred_calibration in ``signoff/pending``).
+   * - 27
+     - serious
+     - Attenuation read from a fitted three-pole recursion follows the cutoff
+       and cannot fail. A 2.4 MHz ripple of 2 LSB decaying over 25 samples
+       reads 33 to 36 dB by the DTFT for half its phases and 42 dB from the
+       fitted pole.
+     - The DTFT stays on the measured samples, and the fitted recursion only
+       continues the record past its end.
+     - The ripple cases of the measurement tests (tests/test_meas.tcl) at
+       eight phases against a 400-sample record, read over the 72 samples
+       that the step benches record. One phase, whose long record reads
+       37.6 dB, reads 38.0 dB and stays as a listed miss.
+   * - 28
+     - serious
+     - An exact 1 : 2 : 4 leaves Ci/Cs = 16 at 126.0 kHz, on its limit, when
+       the calibration lands 2% fast.
+     - Segments sized for Ci16/Ci8 = 2.06 and Ci4/Ci8 = 0.50 at the
+       calibrated code, held by a row of the project's own.
+     - Not built yet (mode_ratios in ``signoff/pending``).
+   * - 29
+     - serious
+     - Bank leakage, kickback and a five-level q(v) explain at most 2.8 mV of
+       the 7.9 mV between the model's calibrated trim code and the
+       transistors'.
+     - The difference is found on the transistors first, out against the
+       model at each strobe, before the correction moves.
+     - Not built yet (model_calibration_code in ``signoff/pending``).
+   * - 30
+     - minor
+     - ci3 sits 54 fF above ci1 and ci2 at every ratio, so the three poles are
+       not equal.
+     - ci3's always-on segment trimmed to match on the block run.
+     - Not built yet (ci3_pole in ``signoff/pending``).
+
+Review of the model, logic and datasheet
+----------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 10 34 30 22
+
+   * - #
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - 31
+     - moderate
+     - A start that comes while a ratio change runs is dropped without
+       notice.
+     - ennaf_cal holds the start and begins the calibration when the ratio
+       change ends.
+     - Case start_during_ratio_change of the logic bench (row logic_bench),
+       and the held-start checks of tests/test_cal.sv.
+   * - 32
+     - moderate
+     - Every whole-circuit bench applied vrefh, vrefl and vmid while vdd was
+       still 0 V, which forward-biases the n-wells under the precharge
+       switches and the comparator pair.
+     - The datasheet gives a power-up order, and every bench with a supply
+       ramp applies the references after vdd.
+     - benches/sources.inc (step, whole, model and profile benches) and the
+       dnl bench.

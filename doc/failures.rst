@@ -338,3 +338,67 @@ Hold slack read at one corner
    0.136 ns of hold slack, while the same layout had 0.073 ns at the fast
    corner. The flow now times and repairs the slow and fast corners together,
    and a hook in its final report writes the slack of each corner.
+
+Verification cost
+-----------------
+
+Trapezoidal integration moved the step
+   On the slower host a whole-circuit sample took 19.7 s with gear
+   integration and 14.6 s with trapezoidal (profile bench at typical, 20
+   samples of the first calibration trial). On the transistor step at trim
+   code 16 the trapezoidal run drifted below the gear run by about 35 µV a
+   sample and ended 0.8 mV (1 LSB) low after 20 samples, and the cutoff
+   read from 28 samples moved by 0.15%, against the 0.1% that a cheaper
+   setting must keep. The whole-circuit benches keep gear. The DNL bench
+   moved by at most 0.03 LSB (0.142, 0.305 and 0.161 LSB against 0.145,
+   0.277 and 0.160 LSB at the three corners, extracted core alone), within
+   the 0.1 LSB that a setting must keep, and runs trapezoidal, a fifth
+   faster.
+
+Larger time steps saved nothing
+   A largest step of 1 ns or 2 ns in place of 0.5 ns left the Newton
+   iterations of 28 samples within 3% (58,199 and 60,561 against 60,024),
+   because the time points crowd at the clock and phase edges. The step
+   stays at 0.5 ns.
+
+Looser charge tolerance stopped the transient
+   A charge tolerance (chgtol) of 1e-13 or 1e-12 in place of 1e-14 cut a
+   sample to 9 s and 3.5 s, but every run with it stopped with a time step
+   too small: trapezoidal at 0.31 to 0.89 µs and gear at 0.74 µs of the
+   transistor step, each with trouble at vdd. It was not kept.
+
+A 48-sample step read 0.3% low
+   The step record was first cut to 48 samples after the step, continued by
+   the fitted three-pole tail. On the transistor steps of the model bench at
+   trim code 16 that read gave 248.66 kHz against 249.39 kHz by the
+   96-sample read at typical (-0.30%), and -0.33% at fast_hot, against the
+   0.1% within which the new read must agree with the old. The transistor
+   step is not an exact three-pole step (ci3 is larger than ci1 and ci2, and
+   the select-gate charge follows the level), so a tail fitted to its rise
+   decays too fast. Over 72 samples that read agreed within 0.09% on the
+   same steps, but the calibrated steps of the CI run of 519965b read 0.13%
+   to 0.16% below the 96-sample figures of the earlier build (244.4, 241.5
+   and 244.2 kHz). The tail is now fitted to the second half of the record,
+   which its slowest settling sets, and 72 samples read the model's steps
+   within 0.04% and the calibrated steps within 0.09% of the 96-sample read.
+   The step benches record 72 samples after the step.
+
+Calibrated model record one share late
+   With the fitted-tail read, the calibrated model read 247.1 kHz against
+   240.7 kHz for a long record. The model bench read done in the same time
+   step as the sample edge that set it, before the edge had settled, so it
+   left the wait one sample late and its record began one share after the
+   step, while the read takes the first value as the level before the step.
+   The bench now reads done 1 ns after the edge, the record starts at the
+   reset level, and the model's cal_samples is 130, as on the transistors,
+   in place of 131.
+
+CI over its budget, attempt 1
+   The clean-clone CI of 519965b took 6,768 s and 669.9 CPU-minutes on the
+   slower host, against 30 minutes and 200 CPU-minutes. A whole-circuit
+   sample costs 20 to 26 s there with eight runs sharing the cores, the step
+   run at slow_cold needs 216 samples (92.8 minutes), and the whole bench
+   starts only after the 30 DNL samples (its run ends about 102 minutes in).
+   Fewer samples (1,063 against 1,265) and a trapezoidal DNL bench are kept;
+   no setting that lowers the cost of a whole-circuit sample kept the
+   figures. The item ci_time stays open in ``signoff/pending``.

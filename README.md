@@ -40,78 +40,133 @@ start the 100 MHz clock at 300 ns.
 ## Results
 
 Every figure below comes from the clean-clone run of `.ci/run` on commit
-4e48fd5, which ran `signoff run` on both configurations side by side on 8
-cores in 4485 s. ennaf_dac_core gave SIGNOFF PASS, with both of its faults
-caught. ennaf gave SIGNOFF FAIL on one item only: the model bench's transistor
-step at slow_cold stopped during the supply ramp with a time step too small, a
-fault of the deck that was mended before the current commit (see
-doc/failures.rst); its figure comes from that deck rerun alone, as the table
-says. The three faults of ennaf were caught in that run. ennaf_dac_core is
-simulated from its extracted layout (capacitance only) in both configurations,
-every other block from its schematic with estimated wire loads, and the model
-from block runs of the same netlists at each corner.
+519965b, which ran `signoff run` on both configurations side by side on 8
+cores in 6,768 s and 669.9 CPU-minutes. Both configurations gave SIGNOFF PASS,
+with every fault caught. The step, model and calibration figures are read
+again from that run's records with the step read of the current commit, whose
+tail is fitted to the second half of the record; that run read them with a
+tail fitted to the whole record, 0.05% to 0.08% lower in cutoff (the printed
+figures were 244.075, 241.104 and 243.886 kHz). Since that run the whole
+bench's holds around its full-scale steps were cut from 12 to 8 samples; its
+figures here are those of 519965b. ennaf_dac_core is simulated from its
+extracted layout (capacitance only) in both configurations, every other block
+from its schematic with estimated wire loads, and the model from block runs
+of the same netlists at each corner.
 
 | Figure | Limit | typical | slow_cold | fast_hot | Source |
 |---|---|---|---|---|---|
-| cutoff after calibration | 228 to 252 kHz | 244.4 kHz | 241.5 kHz | 244.2 kHz | step bench, extracted core |
+| cutoff after calibration | 228 to 252 kHz | 244.21 kHz | 241.29 kHz | 244.05 kHz | step bench, extracted core |
 | trim code after calibration | | 19 | 20 | 20 | step bench, extracted core |
-| attenuation at 2.4 MHz | at least 38 dB | 42.7 dB | 43.2 dB | 42.6 dB | step bench, extracted core |
+| attenuation at 2.4 MHz | at least 38 dB | 42.61 dB | 43.05 dB | 42.47 dB | step bench, extracted core |
 | calibration time | at most 200 sample clocks | 130 | 130 | 130 | step bench with ennaf_cal, extracted core |
-| fit error of the step | at most 4 LSB | 0.53 LSB | 1.10 LSB | 0.43 LSB | step bench, extracted core |
-| fit error of ramp, steps and sine | at most 4 LSB | 1.15 LSB | | | whole bench, extracted core |
-| power with a full-swing sine | at most 300 µW | 90.5 µW | | | whole bench, extracted core |
-| DNL untrimmed, 30 mismatch samples | at most 0.75 LSB | 0.303 LSB, worst sample | | | dnl bench, extracted core |
-| DNL of the core alone, no mismatch | at most 0.75 LSB | 0.145 LSB | 0.277 LSB | 0.160 LSB | dnl bench, analog configuration, extracted core |
+| fit error of the step, 72 samples | at most 4 LSB | 0.62 LSB | 1.21 LSB | 0.39 LSB | step bench, extracted core |
+| fit error of ramp, steps and sine | at most 4 LSB | 1.16 LSB | | | whole bench (holds of 12 samples), extracted core |
+| power with a full-swing sine | at most 300 µW | 91.2 µW | | | whole bench, extracted core |
+| DNL untrimmed, 30 mismatch samples | at most 0.75 LSB | 0.328 LSB, worst sample | | | dnl bench, extracted core |
+| DNL of the core alone, no mismatch | at most 0.75 LSB | 0.142 LSB | 0.305 LSB | 0.161 LSB | dnl bench, analog configuration, extracted core |
 | noise at 10 MHz, Ci/Cs = 4 | at most -152 dBc/Hz | -159.3 dBc/Hz | -160.5 dBc/Hz | -158.2 dBc/Hz | kT/C estimate from block capacitances, noise bench, extracted core |
-| model cutoff against transistors, trim code 16 | within 3% | -0.24% | -0.33% | -0.32% | model bench: model 248.8, 247.2 and 250.3 kHz against transistors 249.4, 248.0 and 251.1 kHz; slow_cold transistor step rerun alone |
-| model cutoff after calibration (own row) | 228 to 252 kHz | 240.8 kHz | 239.4 kHz | 242.2 kHz | calibration bench, model with ennaf_cal, trim code 21 at each corner |
+| model cutoff against transistors, trim code 16 | within 3% | -0.26% | -0.35% | -0.32% | model bench: model 248.68, 247.10 and 250.20 kHz against transistors 249.32, 247.96 and 251.01 kHz |
+| model cutoff after calibration (own row) | 228 to 252 kHz | 240.2 kHz | 238.7 kHz | 241.6 kHz | calibration bench, model with ennaf_cal, trim code 21 at each corner |
 | SFDR to 12.5 MHz, 30.5 kHz tone (stretch) | at least 60 dBc | 72.8 dBc | 59.1 dBc | 64.9 dBc | sfdr bench, model with MIM mismatch; the largest spur is the second harmonic |
-| logic bench failures | 0 | 0 of 1,173 checks | | | logic bench, Icarus |
+| logic bench failures | 0 | 0 of 1,225 checks | | | logic bench, Icarus |
 | unknown outputs after reset | 0 | 0 | | | reset test, Icarus |
-| setup and hold slack, slow and fast, 5% derate | at least 0 ns | 7.886 and 0.136 ns | | | flow bench, routed ennaf_cal |
+| setup and hold slack, slow and fast, 5% derate | at least 0 ns | 8.050 and 0.131 ns | | | flow bench, routed ennaf_cal |
 | routing DRC violations | 0 | 0 | | | flow bench |
 | bank leakage at 1.0 V (own row) | at most 20 nA | 4.3 nA | 3.9 nA | 11.2 nA | share bench, schematic |
 | select-gate oxide, thin devices (own row) | at most 1.65 V | 1.47 V | 1.38 V | 1.55 V | share bench, schematic |
 | comparator offset, 30 mismatch samples (own row) | within ±6 mV, mean ± 3 sigma | -5.13 to +5.42 mV | | | comparator bench, schematic |
-| peak of bus and bridge node | vrefh + 0.1 V (plan) | 1.031 / 1.032 V | | | whole bench, extracted core |
-| DRC, LVS of ennaf_dac_core | zero errors, match | clean, 148 devices and 42 ports match | | | analog configuration, 25,884 µm² |
+| peak of bus and bridge node | vrefh + 0.1 V (plan) | 1.028 / 1.030 V | | | whole bench, extracted core |
+| DRC, LVS of ennaf_dac_core | zero errors, match | clean; netgen: circuits match uniquely | | | analog configuration, 25,884 µm² |
+
+The DNL figures come from trapezoidal integration, which moved the core's
+DNL at slow_cold from 0.277 to 0.305 LSB; the other benches keep gear.
 
 The faults are all caught in that run. The drive lines of LSB weights 8 and 16
-exchanged in the core's schematic and layout script give about 16 LSB on
+exchanged in the core's schematic and layout script give 16.0 to 16.2 LSB on
 core_dnl, and driver slots drawn 1.4 µm apart fail DRC. The second 4 Cs
 segment of every bank drawn 38.4 µm square in place of 48.4 µm takes the
-model's calibrated cutoff to 262.9 to 265.5 kHz at trim code 29 with range
+model's calibrated cutoff to 262.3 to 264.9 kHz at trim code 29 with range
 raised (calibrated_model_cutoff). The correction of ennaf_cal left without
 saturation fails the logic bench, and the range register left out of the
 reset fails the reset test. Results of the crossed corners and of the
-calibrated cutoff over mismatch, which run outside CI, are in doc/sweeps.rst.
-Over 8 mismatch samples at typical the calibrated cutoff is 241.2 to 246.0 kHz
-at trim codes 18 to 21 (make cutoff-mismatch, extracted core). The datasheet
-is doc/datasheet.rst.
+calibrated cutoff over mismatch, which run outside CI, are in doc/sweeps.rst;
+they were not run again here. The datasheet is doc/datasheet.rst.
 
-The whole circuit costs about 8 to 11 s a sample on one core. The time of each
-bench is the wall time of its single-threaded runs in the 4485 s CI run, with
-up to eight runs sharing the 8 cores, so it reads somewhat above CPU time.
+## Verification cost
 
-| Bench | Configuration | Runs | Minutes, all runs | Minutes, longest run |
-|---|---|---|---|---|
-| step, about 240 samples | ennaf | 3 corners | 178 | 62.0 (slow_cold) |
-| whole, 195 samples | ennaf | typical | 50 | 50 |
-| model, block runs and a 112-sample transistor step | ennaf | 3 corners | 56, without the slow_cold step | 28.5 (typical) |
-| dnl, core with its drive buffers and the select gates | ennaf | 30 samples | 82 | 3.2 |
-| calibration, block runs and the model | ennaf | 3 corners | 7.8 | 3.0 |
-| sfdr, block runs and 8,704 model samples | ennaf | 3 corners | 9.6 | 3.5 |
-| noise, block capacitances | ennaf | 3 corners | 0.8 | 0.3 |
-| share | ennaf | 3 corners | 14 | 4.9 |
-| comparator offset | ennaf | 30 samples | 12 | 0.5 |
-| logic bench and reset test, flow | ennaf | once each | 2 | 1.9 |
-| faults of ennaf | ennaf | 3 | 4.6 | |
-| dnl on the extracted core | ennaf_dac_core | 3 corners | 16 | 6.4 |
-| DRC, LVS, extraction and the two faults | ennaf_dac_core | | 13 | |
+CI is budgeted in CPU minutes, because machines of this kind differ in speed
+by 1.6 times and a later one may have only 2 cores. `.ci/run` prints its wall
+time and the CPU minutes of everything it ran (bash's `times`). The budget is
+200 CPU-minutes, at most 30 minutes on 8 cores and no run over 30 minutes,
+with each bench's time-out at twice its run. CI does not meet it yet, and the
+item ci_time stays in `signoff/pending` with the figures of the run above.
 
-The longest path of CI is the slow_cold step run, which ends about 62 minutes
-into the run and is followed by the faults of ennaf. With the slow_cold model
-run whole, CI takes about 80 minutes. `.ci/run` prints its own time.
+The cost sits in whole-circuit samples. A sample of the step bench's circuit
+(1,130 PSP transistors with the bench's drivers) takes about 320 accepted time
+points and 1,640 to 1,770 Newton iterations, 90% of its time in device
+evaluation. `make profile` times 20 samples of the first calibration trial at
+each corner. The figures below come from the profile bench (schematic blocks,
+extracted core) before and after the changes of this build, with the landed
+settings (gear integration, largest step 0.5 ns) both times. Iterations and
+time points are the same run to run. The seconds depend on the load: before,
+seven runs shared the 8 cores; after, nine to twelve did.
+
+| Corner | Time points | Newton iterations | Rejected points | CPU s a sample, before | CPU s a sample, after |
+|---|---|---|---|---|---|
+| typical | 323.6 / 323.4 | 1,660 / 1,660 | 69 / 70 | 19.7 | 27.1 |
+| slow_cold | 321.4 / 320.7 | 1,771 / 1,774 | 79 / 80 | 20.5 | 21.2 |
+| fast_hot | 320.9 / 320.9 | 1,638 / 1,638 | 71 / 71 | 19.5 | 30.0 |
+
+The pairs give before / after. The cost of a sample did not come down.
+Trapezoidal integration took 1,317 iterations and 14.6 s a sample at typical,
+but moved the transistor step at trim code 16 by up to 0.8 mV and its cutoff
+by 0.15%, against the 0.1% that a cheaper setting must keep. A largest step
+of 1 or 2 ns changed the iterations by under 3%, and a looser charge
+tolerance stopped the transient (doc/failures.rst). The DNL bench alone runs
+trapezoidal, which moves its figures by at most 0.03 LSB.
+
+The number of whole-circuit samples came down from about 1,265 to about 1,063.
+The step record ends 72 samples after done, where it ended 96 samples after
+done, and is continued past its end by the tail of the three-pole recursion
+fitted to its second half. The DTFT stays on the measured samples. On the
+transistor steps of the model bench at trim code 16, recorded for 96 samples
+in separate model bench runs, the new read gives the cutoff 0.027%, 0.032% and
+0.040% below the 96-sample read at typical, slow_cold and fast_hot, and the
+attenuation 0.08, 0.09 and 0.05 dB lower. On the calibrated steps of the CI
+run it reads 0.08%, 0.09% and 0.06% below the 96-sample figures of the
+earlier build (244.4, 241.5 and 244.2 kHz, given to 0.1 kHz), whose circuits
+and settings are the same. A 48-sample record, or a tail fitted to the whole
+record, read 0.07% to 0.3% low and was not kept (doc/failures.rst). The
+model's transistor step follows the same read. The whole pattern now has a
+ramp of 32 samples, which still crosses every MSB segment, holds of 8 samples
+around its three full-scale steps, and the same 80-sample sine.
+
+The table gives each bench of the CI run of 519965b: its whole-circuit
+samples and the wall minutes of its single-threaded runs, with eight to ten
+runs sharing the 8 cores, so they read somewhat above CPU time (the run's
+669.9 CPU-minutes against 724 minutes added up here).
+
+| Bench | Configuration | Runs | Whole-circuit samples | Minutes, all runs | Minutes, longest run |
+|---|---|---|---|---|---|
+| step, calibration and 72 samples | ennaf | 3 corners | 3 × 216 | 265.8 | 92.8 (slow_cold) |
+| whole, ramp, steps and sine | ennaf | typical | 163 (151 since) | 71.2 | 71.2 |
+| model, block runs and the transistor step | ennaf | 3 corners | 3 × 88 | 113.9 | 39.2 (slow_cold) |
+| dnl, core with its drive buffers and the select gates | ennaf | 30 samples | | 127.9 | 5.2 |
+| calibration, block runs and the model | ennaf | 3 corners | | 15.9 | 6.0 |
+| sfdr, block runs and 8,704 model samples | ennaf | 3 corners | | 14.3 | 5.3 |
+| noise, block capacitances | ennaf | 3 corners | | 1.1 | 0.5 |
+| share | ennaf | 3 corners | | 28.3 | 9.5 |
+| comparator offset | ennaf | 30 samples | | 20.3 | 0.8 |
+| logic bench and reset test, flow | ennaf | once each | | 3.4 | 3.3 |
+| faults of ennaf | ennaf | 3 | | 16.4 | 6.0 |
+| dnl on the extracted core | ennaf_dac_core | 3 corners | | 24.7 | 9.9 |
+| the two faults of the core | ennaf_dac_core | 2 | | 21.2 | 8.5 |
+
+The longest path of CI is the calibration floor of the slow_cold step run,
+92.8 minutes, and the whole bench, which starts only once the 30 DNL samples
+have their cores and ends about 102 minutes into the run; the faults of ennaf
+follow (619 s). Each whole-circuit bench's time-out is at least twice its run
+here (step 190, whole 145 and model 80 minutes).
 
 ## Layout
 
@@ -168,13 +223,14 @@ share into ci3. A decision above vmid keeps the bit. The result is lowered by
 two steps, saturating at 0 with range raised, and applied in a final reset
 together with the requested ratio. Calibration always runs at Ci/Cs = 8. A
 later change of ratio8_req or ratio16_req raises cireset, moves the ratio one
-sample later and keeps the trim.
+sample later and keeps the trim. A start during a ratio change is held, and the
+calibration begins one sample after the change releases cireset.
 
 | ennaf_cal port | Direction | Description |
 |---|---|---|
 | sample | input | clock, 25 MHz |
 | rst_n | input | asynchronous reset, active low, released on a sample edge |
-| start | input | starts a calibration |
+| start | input | starts a calibration, held during a ratio change |
 | decision | input | comparator result |
 | ratio8_req, ratio16_req | input | requested Ci/Cs |
 | trim[4:0] | output | trim code, 16 in reset |
@@ -190,7 +246,7 @@ the workplace), ngspice 45 with Icarus Verilog's `ivlng` co-simulation library,
 Icarus Verilog 13, KLayout 0.30 with the kit's SG13_dev PCells, Yosys and
 OpenROAD with OpenROAD-flow-scripts under `$FLOW_HOME`, Tcl 8.6 with tcllib
 (math::fourier, math::linearalgebra and math::optimize) and GNU make, with the
-IHP SG13G2 kit under `$PDK_ROOT`. The datasheet's plots need gnuplot. Only a `signoff run` whose last line is `SIGNOFF PASS` is signed
+IHP SG13G2 kit under `$PDK_ROOT`. The plot tests and the datasheet's plots need gnuplot, which `.ci/run` and `make plots` install. Only a `signoff run` whose last line is `SIGNOFF PASS` is signed
 off. `SIGNOFF OPEN` means that every failure is on the list of open items in
 `signoff/pending`.
 
@@ -216,6 +272,7 @@ configurations side by side.
 | `make plots` | the datasheet's plots from a CI build folder and an sfdr record |
 | `make crossed` | the block benches at the crossed corners, outside CI |
 | `make cutoff-mismatch` | the step bench at typical over 8 mismatch samples, outside CI |
+| `make profile` | the cost of one whole-circuit sample at each corner (profile bench), outside CI |
 
 ## Files
 
@@ -225,10 +282,10 @@ configurations side by side.
 | rtl/ | ennaf_cal and its d_cosim wrapper |
 | model/ | the real-number model, its bench top, its Tcl driver and a recorded typical parameter set |
 | flow/ | the OpenROAD flow configuration, constraints and script of ennaf_cal |
-| benches/ | ngspice decks, the block runs of the model, the logic bench and reset test, and the Icarus code source that the benches clock with sample |
+| benches/ | ngspice decks with the sources and the step circuit that several decks include, the block runs of the model, the logic bench and reset test, and the Icarus code source that the benches clock with sample |
 | meas/ | Tcl measurements that run after the decks |
 | tests/ | tests of the measurements and of ennaf_cal; cases in tests/cases, planted faults in tests/faults |
 | layout/ | the layout script of ennaf_dac_core, its extraction figures and its picture |
-| signoff/ | the two sign-off configurations, the locked limits and the open items |
-| sweeps/ | configurations of the crossed corners and the mismatch sweep, outside CI |
+| signoff/ | the two sign-off configurations, the locked limits (also those of the banks and the sharing network, not drawn yet) and the open items |
+| sweeps/ | configurations of the crossed corners, the mismatch sweep and the profile, outside CI |
 | doc/ | the datasheet and its plots with their script, the design review table, the design failures, the sweeps and the layout picture |
