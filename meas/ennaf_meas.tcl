@@ -4,8 +4,8 @@ package require math::optimize
 package require math::fourier
 
 namespace eval ennaf {
-    # Samples of a step read after the step. The read continues them by the fitted tail, and on
-    # transistor steps 72 samples read within 0.1% of 96 without it, where 48 read 0.3% low.
+    # Samples of a step read after the step, continued by the fitted tail. On transistor steps
+    # 72 samples read within 0.1% of a plain 96-sample read, where 48 read up to 0.3% low.
     variable step_samples 72
 }
 
