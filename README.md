@@ -106,21 +106,23 @@ The cost sits in whole-circuit samples. A sample of the step bench's circuit
 points and 1,640 to 1,770 Newton iterations, 90% of its time in device
 evaluation. `make profile` times 20 samples of the first calibration trial at
 each corner. The figures below come from the profile bench (schematic blocks,
-extracted core) before and after the changes of this build, with the landed
-settings (gear integration, largest step 0.5 ns) both times. Iterations and
-time points are the same run to run. The seconds depend on the load: before,
-seven runs shared the 8 cores; after, nine to twelve did.
+extracted core) with the step circuit of d14ccd2 (references applied with
+vdd) and of the current commit, both with the landed settings (gear
+integration, largest step 0.5 ns). The six
+runs ran side by side with one more, seven runs sharing the 8 cores, so their
+seconds compare with each other but read above a quiet machine's.
 
-| Corner | Time points | Newton iterations | Rejected points | CPU s a sample, before | CPU s a sample, after |
-|---|---|---|---|---|---|
-| typical | 323.6 / 323.4 | 1,660 / 1,660 | 69 / 70 | 19.7 | 27.1 |
-| slow_cold | 321.4 / 320.7 | 1,771 / 1,774 | 79 / 80 | 20.5 | 21.2 |
-| fast_hot | 320.9 / 320.9 | 1,638 / 1,638 | 71 / 71 | 19.5 | 30.0 |
+| Corner | Time points | Newton iterations | Rejected points | CPU s a sample |
+|---|---|---|---|---|
+| typical | 323.6 / 323.4 | 1,660 / 1,660 | 69 / 70 | 25.3 / 25.1 |
+| slow_cold | 321.4 / 320.7 | 1,771 / 1,774 | 79 / 80 | 26.9 / 26.7 |
+| fast_hot | 320.9 / 320.9 | 1,638 / 1,638 | 71 / 71 | 24.9 / 24.9 |
 
 The pairs give before / after. The cost of a sample did not come down.
-Trapezoidal integration took 1,317 iterations and 14.6 s a sample at typical,
-but moved the transistor step at trim code 16 by up to 0.8 mV and its cutoff
-by 0.15%, against the 0.1% that a cheaper setting must keep. A largest step
+Trapezoidal integration took 1,317 iterations a sample at typical against
+1,660 with gear, and 26% less time, but moved the transistor step at trim
+code 16 by up to 0.8 mV and its cutoff by 0.15%, against the 0.1% that a
+cheaper setting must keep. A largest step
 of 1 or 2 ns changed the iterations by under 3%, and a looser charge
 tolerance stopped the transient (doc/failures.rst). The DNL bench alone runs
 trapezoidal, which moves its figures by at most 0.03 LSB.
