@@ -234,8 +234,9 @@ Every row is met at every corner of the specification: typical (tt, 1.2 V,
 519965b, whose circuits are the ones described here. The step, model and
 calibration figures are read again from that run's records with the current
 step read, whose fitted tail follows the second half of the record. The
-whole bench's figures come from its pattern in that run, with holds of 12
-samples around the full-scale steps, where the current bench holds 8.
+whole bench, whose holds around the full-scale steps were cut from 12 to 8
+samples since, was run again alone with signoff sim on commit 682b18c, which
+gives its figures.
 ennaf_dac_core is simulated from its extracted layout (capacitance only) and
 every other block from its schematic with estimated wire loads. The model
 takes its parameters from block runs of the same netlists at each corner.
@@ -282,16 +283,16 @@ takes its parameters from block runs of the same netlists at each corner.
      - step bench, CI 519965b
    * - ramp, steps and sine against the recursion
      - at most 4 LSB
-     - 1.16 LSB
+     - 1.21 LSB
      -
      -
-     - whole bench, CI 519965b
+     - whole bench, 682b18c
    * - power, full-swing sine
      - at most 300 µW
-     - 91.2 µW
+     - 91.3 µW
      -
      -
-     - whole bench, CI 519965b
+     - whole bench, 682b18c
    * - DNL untrimmed, 30 mismatch samples
      - at most 0.75 LSB
      - 0.328 LSB

@@ -47,8 +47,9 @@ again from that run's records with the step read of the current commit, whose
 tail is fitted to the second half of the record; that run read them with a
 tail fitted to the whole record, 0.05% to 0.08% lower in cutoff (the printed
 figures were 244.075, 241.104 and 243.886 kHz). Since that run the whole
-bench's holds around its full-scale steps were cut from 12 to 8 samples; its
-figures here are those of 519965b. ennaf_dac_core is simulated from its
+bench's holds around its full-scale steps were cut from 12 to 8 samples, and
+its figures here come from that bench run alone with `signoff sim` on commit
+682b18c (in 519965b, with holds of 12 samples, it gave 1.16 LSB and 91.2 µW). ennaf_dac_core is simulated from its
 extracted layout (capacitance only) in both configurations, every other block
 from its schematic with estimated wire loads, and the model from block runs
 of the same netlists at each corner.
@@ -60,8 +61,8 @@ of the same netlists at each corner.
 | attenuation at 2.4 MHz | at least 38 dB | 42.61 dB | 43.05 dB | 42.47 dB | step bench, extracted core |
 | calibration time | at most 200 sample clocks | 130 | 130 | 130 | step bench with ennaf_cal, extracted core |
 | fit error of the step, 72 samples | at most 4 LSB | 0.62 LSB | 1.21 LSB | 0.39 LSB | step bench, extracted core |
-| fit error of ramp, steps and sine | at most 4 LSB | 1.16 LSB | | | whole bench (holds of 12 samples), extracted core |
-| power with a full-swing sine | at most 300 µW | 91.2 µW | | | whole bench, extracted core |
+| fit error of ramp, steps and sine | at most 4 LSB | 1.21 LSB | | | whole bench, run alone on 682b18c, extracted core |
+| power with a full-swing sine | at most 300 µW | 91.3 µW | | | whole bench, run alone on 682b18c, extracted core |
 | DNL untrimmed, 30 mismatch samples | at most 0.75 LSB | 0.328 LSB, worst sample | | | dnl bench, extracted core |
 | DNL of the core alone, no mismatch | at most 0.75 LSB | 0.142 LSB | 0.305 LSB | 0.161 LSB | dnl bench, analog configuration, extracted core |
 | noise at 10 MHz, Ci/Cs = 4 | at most -152 dBc/Hz | -159.3 dBc/Hz | -160.5 dBc/Hz | -158.2 dBc/Hz | kT/C estimate from block capacitances, noise bench, extracted core |
@@ -75,7 +76,7 @@ of the same netlists at each corner.
 | bank leakage at 1.0 V (own row) | at most 20 nA | 4.3 nA | 3.9 nA | 11.2 nA | share bench, schematic |
 | select-gate oxide, thin devices (own row) | at most 1.65 V | 1.47 V | 1.38 V | 1.55 V | share bench, schematic |
 | comparator offset, 30 mismatch samples (own row) | within ±6 mV, mean ± 3 sigma | -5.13 to +5.42 mV | | | comparator bench, schematic |
-| peak of bus and bridge node | vrefh + 0.1 V (plan) | 1.028 / 1.030 V | | | whole bench, extracted core |
+| peak of bus and bridge node | vrefh + 0.1 V (plan) | 1.026 / 1.029 V | | | whole bench, run alone on 682b18c, extracted core |
 | DRC, LVS of ennaf_dac_core | zero errors, match | clean; netgen: circuits match uniquely | | | analog configuration, 25,884 µm² |
 
 The DNL figures come from trapezoidal integration, which moved the core's
