@@ -46,7 +46,7 @@ module ennaf_codes (
   function automatic int pattern(int n);
     int t;
     t = n - reset_samples;
-    if (mode == 1) return (n >= 4 && n < 76) ? dnl_codes[n - 4] : 512;
+    if (mode == 1) return (n >= 1 && n < 73) ? dnl_codes[n - 1] : 512;
     if (mode == 2) return 1023;
     if (t < 0) return 0;
     if (t < ramp_samples) return (t * 1023) / (ramp_samples - 1);
