@@ -13,21 +13,6 @@ rrefl vrefl_source vrefl 50
 xdecouple_high vrefh 0 cap_cmim w=81.6u l=81.6u
 xdecouple_low vrefl 0 cap_cmim w=81.6u l=81.6u
 
-* mismatch draws of removed buffers
-* ngspice draws mismatch in netlist order, and an sg13g2_buf_1 takes 96 values. A buffer_draws
-* instance takes as many where such a buffer stood, so that each seed still gives the core, the
-* line resistors and the share the mismatch that they had when 39 more buffers drove the lines.
-.subckt buffer_draws
-rdraw0 draw 0 r='1g + 0 * (agauss(0, 1, 1) + agauss(0, 1, 1) + agauss(0, 1, 1) + agauss(0, 1, 1) + agauss(0, 1, 1) + agauss(0, 1, 1) + agauss(0, 1, 1) + agauss(0, 1, 1) + agauss(0, 1, 1) + agauss(0, 1, 1) + agauss(0, 1, 1) + agauss(0, 1, 1))'
-rdraw1 draw 0 r='1g + 0 * (agauss(0, 1, 1) + agauss(0, 1, 1) + agauss(0, 1, 1) + agauss(0, 1, 1) + agauss(0, 1, 1) + agauss(0, 1, 1) + agauss(0, 1, 1) + agauss(0, 1, 1) + agauss(0, 1, 1) + agauss(0, 1, 1) + agauss(0, 1, 1) + agauss(0, 1, 1))'
-rdraw2 draw 0 r='1g + 0 * (agauss(0, 1, 1) + agauss(0, 1, 1) + agauss(0, 1, 1) + agauss(0, 1, 1) + agauss(0, 1, 1) + agauss(0, 1, 1) + agauss(0, 1, 1) + agauss(0, 1, 1) + agauss(0, 1, 1) + agauss(0, 1, 1) + agauss(0, 1, 1) + agauss(0, 1, 1))'
-rdraw3 draw 0 r='1g + 0 * (agauss(0, 1, 1) + agauss(0, 1, 1) + agauss(0, 1, 1) + agauss(0, 1, 1) + agauss(0, 1, 1) + agauss(0, 1, 1) + agauss(0, 1, 1) + agauss(0, 1, 1) + agauss(0, 1, 1) + agauss(0, 1, 1) + agauss(0, 1, 1) + agauss(0, 1, 1))'
-rdraw4 draw 0 r='1g + 0 * (agauss(0, 1, 1) + agauss(0, 1, 1) + agauss(0, 1, 1) + agauss(0, 1, 1) + agauss(0, 1, 1) + agauss(0, 1, 1) + agauss(0, 1, 1) + agauss(0, 1, 1) + agauss(0, 1, 1) + agauss(0, 1, 1) + agauss(0, 1, 1) + agauss(0, 1, 1))'
-rdraw5 draw 0 r='1g + 0 * (agauss(0, 1, 1) + agauss(0, 1, 1) + agauss(0, 1, 1) + agauss(0, 1, 1) + agauss(0, 1, 1) + agauss(0, 1, 1) + agauss(0, 1, 1) + agauss(0, 1, 1) + agauss(0, 1, 1) + agauss(0, 1, 1) + agauss(0, 1, 1) + agauss(0, 1, 1))'
-rdraw6 draw 0 r='1g + 0 * (agauss(0, 1, 1) + agauss(0, 1, 1) + agauss(0, 1, 1) + agauss(0, 1, 1) + agauss(0, 1, 1) + agauss(0, 1, 1) + agauss(0, 1, 1) + agauss(0, 1, 1) + agauss(0, 1, 1) + agauss(0, 1, 1) + agauss(0, 1, 1) + agauss(0, 1, 1))'
-rdraw7 draw 0 r='1g + 0 * (agauss(0, 1, 1) + agauss(0, 1, 1) + agauss(0, 1, 1) + agauss(0, 1, 1) + agauss(0, 1, 1) + agauss(0, 1, 1) + agauss(0, 1, 1) + agauss(0, 1, 1) + agauss(0, 1, 1) + agauss(0, 1, 1) + agauss(0, 1, 1) + agauss(0, 1, 1))'
-.ends buffer_draws
-
 * phases
 * one conversion every 20 ns: phase 1 with phi1e leading by 0.3 ns at both edges, then the bus holds
 * because the select gates stay open
@@ -40,7 +25,6 @@ vphi1 phi1_source 0 pulse(0 {vdd} 100.3n 100p 100p 9.3n 20n)
 vsample sample 0 pulse(0 {vdd} 112n 100p 100p 9.9n 20n)
 xphi1e phi1e phi1e_source vdd_drive 0 sg13g2_buf_1
 xphi1e_b phi1e_b phi1e_b_source vdd_drive 0 sg13g2_buf_1
-xdraws_sample buffer_draws
 
 * codes at the segment transitions and bridge carries, one a conversion
 acode_in [sample phi1_source] [sample_d phi1_d] to_logic
@@ -109,118 +93,78 @@ aline [line_m0_d line_m1_d line_m2_d line_m3_d line_m4_d line_m5_d line_m6_d lin
 * for the gate load of its line does the same here. Each bridge drives its rhigh through the
 * output resistance of an sg13g2_buf_1 at a rising edge (1.7 kohm at tt, 1.4 to 2.0 kohm over
 * the corners, 1.0 kohm falling), which is small against the rhigh.
-xdraws_m0 buffer_draws
 rout_m0 line_m0_a line_m0_b 1.7k
 xslow_m0 line_m0_b dmb0 0 rhigh w=0.5u l=40u
-xdraws_m1 buffer_draws
 rout_m1 line_m1_a line_m1_b 1.7k
 xslow_m1 line_m1_b dmb1 0 rhigh w=0.5u l=40u
-xdraws_m2 buffer_draws
 rout_m2 line_m2_a line_m2_b 1.7k
 xslow_m2 line_m2_b dmb2 0 rhigh w=0.5u l=40u
-xdraws_m3 buffer_draws
 rout_m3 line_m3_a line_m3_b 1.7k
 xslow_m3 line_m3_b dmb3 0 rhigh w=0.5u l=40u
-xdraws_m4 buffer_draws
 rout_m4 line_m4_a line_m4_b 1.7k
 xslow_m4 line_m4_b dmb4 0 rhigh w=0.5u l=40u
-xdraws_m5 buffer_draws
 rout_m5 line_m5_a line_m5_b 1.7k
 xslow_m5 line_m5_b dmb5 0 rhigh w=0.5u l=40u
-xdraws_m6 buffer_draws
 rout_m6 line_m6_a line_m6_b 1.7k
 xslow_m6 line_m6_b dmb6 0 rhigh w=0.5u l=40u
-xdraws_m7 buffer_draws
 rout_m7 line_m7_a line_m7_b 1.7k
 xslow_m7 line_m7_b dmb7 0 rhigh w=0.5u l=40u
-xdraws_m8 buffer_draws
 rout_m8 line_m8_a line_m8_b 1.7k
 xslow_m8 line_m8_b dmb8 0 rhigh w=0.5u l=40u
-xdraws_m9 buffer_draws
 rout_m9 line_m9_a line_m9_b 1.7k
 xslow_m9 line_m9_b dmb9 0 rhigh w=0.5u l=40u
-xdraws_m10 buffer_draws
 rout_m10 line_m10_a line_m10_b 1.7k
 xslow_m10 line_m10_b dmb10 0 rhigh w=0.5u l=40u
-xdraws_m11 buffer_draws
 rout_m11 line_m11_a line_m11_b 1.7k
 xslow_m11 line_m11_b dmb11 0 rhigh w=0.5u l=40u
-xdraws_m12 buffer_draws
 rout_m12 line_m12_a line_m12_b 1.7k
 xslow_m12 line_m12_b dmb12 0 rhigh w=0.5u l=40u
-xdraws_m13 buffer_draws
 rout_m13 line_m13_a line_m13_b 1.7k
 xslow_m13 line_m13_b dmb13 0 rhigh w=0.5u l=40u
-xdraws_m14 buffer_draws
 rout_m14 line_m14_a line_m14_b 1.7k
 xslow_m14 line_m14_b dmb14 0 rhigh w=0.5u l=40u
-xdraws_m15 buffer_draws
 rout_m15 line_m15_a line_m15_b 1.7k
 xslow_m15 line_m15_b dmb15 0 rhigh w=0.5u l=40u
-xdraws_m16 buffer_draws
 rout_m16 line_m16_a line_m16_b 1.7k
 xslow_m16 line_m16_b dmb16 0 rhigh w=0.5u l=40u
-xdraws_m17 buffer_draws
 rout_m17 line_m17_a line_m17_b 1.7k
 xslow_m17 line_m17_b dmb17 0 rhigh w=0.5u l=40u
-xdraws_m18 buffer_draws
 rout_m18 line_m18_a line_m18_b 1.7k
 xslow_m18 line_m18_b dmb18 0 rhigh w=0.5u l=40u
-xdraws_m19 buffer_draws
 rout_m19 line_m19_a line_m19_b 1.7k
 xslow_m19 line_m19_b dmb19 0 rhigh w=0.5u l=40u
-xdraws_m20 buffer_draws
 rout_m20 line_m20_a line_m20_b 1.7k
 xslow_m20 line_m20_b dmb20 0 rhigh w=0.5u l=40u
-xdraws_m21 buffer_draws
 rout_m21 line_m21_a line_m21_b 1.7k
 xslow_m21 line_m21_b dmb21 0 rhigh w=0.5u l=40u
-xdraws_m22 buffer_draws
 rout_m22 line_m22_a line_m22_b 1.7k
 xslow_m22 line_m22_b dmb22 0 rhigh w=0.5u l=40u
-xdraws_m23 buffer_draws
 rout_m23 line_m23_a line_m23_b 1.7k
 xslow_m23 line_m23_b dmb23 0 rhigh w=0.5u l=40u
-xdraws_m24 buffer_draws
 rout_m24 line_m24_a line_m24_b 1.7k
 xslow_m24 line_m24_b dmb24 0 rhigh w=0.5u l=40u
-xdraws_m25 buffer_draws
 rout_m25 line_m25_a line_m25_b 1.7k
 xslow_m25 line_m25_b dmb25 0 rhigh w=0.5u l=40u
-xdraws_m26 buffer_draws
 rout_m26 line_m26_a line_m26_b 1.7k
 xslow_m26 line_m26_b dmb26 0 rhigh w=0.5u l=40u
-xdraws_m27 buffer_draws
 rout_m27 line_m27_a line_m27_b 1.7k
 xslow_m27 line_m27_b dmb27 0 rhigh w=0.5u l=40u
-xdraws_m28 buffer_draws
 rout_m28 line_m28_a line_m28_b 1.7k
 xslow_m28 line_m28_b dmb28 0 rhigh w=0.5u l=40u
-xdraws_m29 buffer_draws
 rout_m29 line_m29_a line_m29_b 1.7k
 xslow_m29 line_m29_b dmb29 0 rhigh w=0.5u l=40u
-xdraws_m30 buffer_draws
 rout_m30 line_m30_a line_m30_b 1.7k
 xslow_m30 line_m30_b dmb30 0 rhigh w=0.5u l=40u
-xdraws_l0 buffer_draws
 rout_l0 line_l0_a line_l0_b 1.7k
 xslow_l0 line_l0_b dlb0 0 rhigh w=0.5u l=40u
-xdraws_l1 buffer_draws
 rout_l1 line_l1_a line_l1_b 1.7k
 xslow_l1 line_l1_b dlb1 0 rhigh w=0.5u l=30u
-xdraws_l2 buffer_draws
 rout_l2 line_l2_a line_l2_b 1.7k
 xslow_l2 line_l2_b dlb2 0 rhigh w=0.5u l=20u
-xdraws_l3 buffer_draws
 rout_l3 line_l3_a line_l3_b 1.7k
 xslow_l3 line_l3_b dlb3 0 rhigh w=0.5u l=11u
-xdraws_l4 buffer_draws
 rout_l4 line_l4_a line_l4_b 1.7k
 xslow_l4 line_l4_b dlb4 0 rhigh w=0.5u l=5.5u
-
-* static inputs of the share, tied to the rails
-xdraws_static_low buffer_draws
-xdraws_static_high buffer_draws
 
 * device
 xcore dmb0 dmb1 dmb2 dmb3 dmb4 dmb5 dmb6 dmb7 dmb8 dmb9 dmb10 dmb11 dmb12 dmb13 dmb14 dmb15 dmb16
