@@ -44,8 +44,9 @@ vci3 ci3 0 dc {vmid} ac 0
 
 * The reset register has no reset pin, and the operating point found it set at typical by
 * direct iteration, which put the reset switches' channels on every ci (+89 fF). Gmin stepping
-* from zero finds it clear at every corner, and the run checks that it did.
-.option rshunt=1e10 noopiter
+* from zero finds it clear at every corner, and the run checks the reset level in the operating
+* point, which is kept.
+.option rshunt=1e10 noopiter keepopinfo
 
 .control
 set num_threads=1
@@ -54,8 +55,10 @@ set num_threads=1
 alter vbus acmag = 1
 ac lin 1 1meg 1meg
 let cs_f = imag(-i(vbus))/6.283185307e6
-let reset_v = real(v(xshare.reset))
-print cs_f reset_v
+print cs_f
+setplot previous
+let reset_v = v(xshare.reset)
+print reset_v
 destroy all
 
 * dac array: the charge that the plates at vrefl couple into the held bus
