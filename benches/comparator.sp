@@ -39,84 +39,93 @@ xload decision_load decision vdd vss sg13g2_buf_1
 .control
 set num_threads=1
 save phi1 decision inp input input_source mid_source vdd xdut.out_a xdut.out_b vkick#branch vmeter#branch
-tran 20p 245n
+* The block runs of the model set offset_only in a control section ahead of this one, and take
+* the offset alone.
+if $?offset_only
+  let half = @vsupply[dc]/2
+else
+  tran 20p 233n
 
-meas tran supply_level find v(vdd) at=10n
-let half = supply_level/2
+  meas tran supply_level find v(vdd) at=10n
+  let half = supply_level/2
 
-* decisions at the end of each phase 1 (expected 0, 0 with compare low, 1, 0, 1, 0)
-meas tran held0 find v(decision) at=32n
-meas tran held1 find v(decision) at=72n
-meas tran held2 find v(decision) at=112n
-meas tran held3 find v(decision) at=152n
-meas tran held4 find v(decision) at=192n
-meas tran held5 find v(decision) at=232n
-let errors = 0
-if held0 > half
-  let errors = errors + 1
+  * decisions at the end of each phase 1 (expected 0, 0 with compare low, 1, 0, 1, 0)
+  meas tran held0 find v(decision) at=32n
+  meas tran held1 find v(decision) at=72n
+  meas tran held2 find v(decision) at=112n
+  meas tran held3 find v(decision) at=152n
+  meas tran held4 find v(decision) at=192n
+  meas tran held5 find v(decision) at=232n
+  let errors = 0
+  if held0 > half
+    let errors = errors + 1
+  end
+  if held1 > half
+    let errors = errors + 1
+  end
+  if held2 < half
+    let errors = errors + 1
+  end
+  if held3 > half
+    let errors = errors + 1
+  end
+  if held4 < half
+    let errors = errors + 1
+  end
+  if held5 > half
+    let errors = errors + 1
+  end
+
+  * resolution of +1 mV and -1 mV from the phase 1 edge
+  meas tran strobe_pos when v(phi1)=$&half rise=1 td=95n
+  meas tran settle_pos when v(decision)=$&half rise=1 td=95n
+  meas tran strobe_neg when v(phi1)=$&half rise=1 td=135n
+  meas tran settle_neg when v(decision)=$&half fall=1 td=135n
+  let resolve_pos_ns = (settle_pos - strobe_pos)*1e9
+  let resolve_neg_ns = (settle_neg - strobe_neg)*1e9
+
+  * kickback as charge drawn from the held node up to the decision, shown as volts on 8 pF
+  * the decision is taken when the latch outputs have split by half the supply
+  let split = abs(v(xdut.out_a) - v(xdut.out_b))
+  meas tran decided_pos when split=$&half rise=1 td=99n
+  let charge = integ(vkick#branch)
+  meas tran charge_before find charge at=99n
+  meas tran charge_high max charge from=99n to=$&decided_pos
+  meas tran charge_low min charge from=99n to=$&decided_pos
+  let kickback_mv = max(abs(charge_high - charge_before), abs(charge_low - charge_before))/8p*1e3
+
+  * charge drawn over the whole strobe, which returns once the strobe ends
+  meas tran strobe_high max charge from=99n to=112n
+  meas tran strobe_low min charge from=99n to=112n
+  let kickback_strobe_mv = max(abs(strobe_high - charge_before), abs(strobe_low - charge_before))/8p*1e3
+
+  * idle current after a strobe held off by compare
+  meas tran idle_current avg vmeter#branch from=90n to=99n
+  let idle_na = idle_current*1e9
+
+  print resolve_pos_ns resolve_neg_ns errors kickback_mv kickback_strobe_mv idle_na
 end
-if held1 > half
-  let errors = errors + 1
-end
-if held2 < half
-  let errors = errors + 1
-end
-if held3 > half
-  let errors = errors + 1
-end
-if held4 < half
-  let errors = errors + 1
-end
-if held5 > half
-  let errors = errors + 1
-end
-
-* resolution of +1 mV and -1 mV from the phase 1 edge
-meas tran strobe_pos when v(phi1)=$&half rise=1 td=95n
-meas tran settle_pos when v(decision)=$&half rise=1 td=95n
-meas tran strobe_neg when v(phi1)=$&half rise=1 td=135n
-meas tran settle_neg when v(decision)=$&half fall=1 td=135n
-let resolve_pos_ns = (settle_pos - strobe_pos)*1e9
-let resolve_neg_ns = (settle_neg - strobe_neg)*1e9
-
-* kickback as charge drawn from the held node up to the decision, shown as volts on 8 pF
-* the decision is taken when the latch outputs have split by half the supply
-let split = abs(v(xdut.out_a) - v(xdut.out_b))
-meas tran decided_pos when split=$&half rise=1 td=99n
-let charge = integ(vkick#branch)
-meas tran charge_before find charge at=99n
-meas tran charge_high max charge from=99n to=$&decided_pos
-meas tran charge_low min charge from=99n to=$&decided_pos
-let kickback_mv = max(abs(charge_high - charge_before), abs(charge_low - charge_before))/8p*1e3
-
-* charge drawn over the whole strobe, which returns once the strobe ends
-meas tran strobe_high max charge from=99n to=112n
-meas tran strobe_low min charge from=99n to=112n
-let kickback_strobe_mv = max(abs(strobe_high - charge_before), abs(strobe_low - charge_before))/8p*1e3
-
-* idle current after a strobe held off by compare
-meas tran idle_current avg vmeter#branch from=90n to=99n
-let idle_na = idle_current*1e9
-
-print resolve_pos_ns resolve_neg_ns errors kickback_mv kickback_strobe_mv idle_na
 set half = "$&half"
 destroy all
 
 * offset: the input against vmid at which the first strobe from rest decides high
 * Each level is a fresh run up to the first strobe, so the latch and the held node start from rest
-* as they do after the long idle time ahead of a calibration compare.
+* as they do after the long idle time ahead of a calibration compare. The strobe is moved to 10 ns,
+* by which an output latch that the operating point left between its states has settled (about 2 ns).
+let supply = @vsupply[dc]
+alter @vphase[pulse] = [ 0 $&supply 10n 100p 100p 9.5n 40n ]
 set lower = -0.025
 set upper = 0.025
 let shift = 0.1 + $lower
 alter vsearch dc = $&shift
-tran 20p 34n
-meas tran held_lower find v(decision) at=32n
+tran 20p 22.5n
+meas tran held_lower find v(decision) at=22n
 set held_lower = "$&held_lower"
 destroy all
 let shift = 0.1 + $upper
 alter vsearch dc = $&shift
-tran 20p 34n
-meas tran held_upper find v(decision) at=32n
+tran 20p 22.5n
+meas tran held_upper find v(decision) at=22n
 let bracketed = (held_upper gt $half) * ($held_lower lt $half)
 if bracketed
   destroy all
@@ -125,8 +134,8 @@ if bracketed
     set middle = "$&middle"
     let shift = 0.1 + $middle
     alter vsearch dc = $&shift
-    tran 20p 34n
-    meas tran held find v(decision) at=32n
+    tran 20p 22.5n
+    meas tran held find v(decision) at=22n
     if held > $half
       set upper = $middle
     else

@@ -15,8 +15,9 @@ set rate 25e6
 # lines that make a run worthless, as for every bench of the project
 set spice_errors {^\s*(Error|ERROR|Fatal|FATAL)\b|error:|simulation\(s\) aborted|Timestep too small|no such command|Unable to open|^Too (few|many) parameters|^Undefined parameter}
 
-# A bench deck with the corner's header and cells put in after its title line.
-proc spice {name} {
+# A bench deck with the corner's header and cells put in after its title line, and any control
+# lines given in a control section ahead of the deck's own.
+proc spice {name {controls {}}} {
     global root folder env spice_errors
     foreach variable {SIGNOFF_HEADER SIGNOFF_NETLIST} {
         if {![info exists env($variable)]} {
@@ -31,6 +32,9 @@ proc spice {name} {
     puts $channel [lindex $lines 0]
     puts $channel ".include $env(SIGNOFF_HEADER)"
     puts $channel ".include $env(SIGNOFF_NETLIST)"
+    if {[llength $controls]} {
+        puts $channel [join [list .control {*}$controls .endc] \n]
+    }
     puts $channel [string map [list \$ROOT $root] [join [lrange $lines 1 end] \n]]
     close $channel
 
@@ -135,7 +139,7 @@ proc block_runs {} {
         }
     }
 
-    set comparator [figures [spice comparator] {^offset_mv$}]
+    set comparator [figures [spice comparator {{set offset_only}}] {^offset_mv$}]
     require $comparator offset_mv "the comparator run"
     dict set parameters offset [expr {[dict get $comparator offset_mv] * 1e-3}]
     return $parameters
