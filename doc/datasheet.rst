@@ -231,12 +231,11 @@ Electrical characteristics
 Every row is met at every corner of the specification: typical (tt, 1.2 V,
 27 C), slow_cold (ss, 1.14 V, -20 C, MIM and resistors wcs) and fast_hot (ff,
 1.26 V, 85 C, bcs). Every figure comes from the clean-clone CI run of commit
-519965b, whose circuits are the ones described here. The step, model and
-calibration figures are read again from that run's records with the current
-step read, whose fitted tail follows the second half of the record. The
-whole bench, whose holds around the full-scale steps were cut from 12 to 8
-samples since, was run again alone with signoff sim on commit 682b18c, which
-gives its figures.
+ee17e38, whose circuits are the ones described here. Its whole-circuit and
+model figures are the same as those of the earlier CI run of 519965b, read
+with the current step read. The DNL bench of ee17e38 drives its code lines
+through the output resistance of a kit buffer in place of the buffer, and its
+30 mismatch samples are new draws.
 ennaf_dac_core is simulated from its extracted layout (capacitance only) and
 every other block from its schematic with estimated wire loads. The model
 takes its parameters from block runs of the same netlists at each corner.
@@ -256,68 +255,68 @@ takes its parameters from block runs of the same netlists at each corner.
      - 244.2 kHz
      - 241.3 kHz
      - 244.0 kHz
-     - step bench, CI 519965b
+     - step bench, CI ee17e38
    * - trim code after calibration
      -
      - 19
      - 20
      - 20
-     - step bench, CI 519965b
+     - step bench, CI ee17e38
    * - attenuation at 2.4 MHz against 10 kHz
      - at least 38 dB
      - 42.6 dB
      - 43.0 dB
      - 42.5 dB
-     - step bench, CI 519965b
+     - step bench, CI ee17e38
    * - calibration time
      - at most 200 sample clocks
      - 130
      - 130
      - 130
-     - step bench with ennaf_cal, CI 519965b
+     - step bench with ennaf_cal, CI ee17e38
    * - step against the fitted three-pole recursion, 72 samples
      - at most 4 LSB
      - 0.62 LSB
      - 1.21 LSB
      - 0.39 LSB
-     - step bench, CI 519965b
+     - step bench, CI ee17e38
    * - ramp, steps and sine against the recursion
      - at most 4 LSB
      - 1.21 LSB
      -
      -
-     - whole bench, 682b18c
+     - whole bench, CI ee17e38
    * - power, full-swing sine
      - at most 300 µW
      - 91.3 µW
      -
      -
-     - whole bench, 682b18c
+     - whole bench, CI ee17e38
    * - DNL untrimmed, 30 mismatch samples
      - at most 0.75 LSB
-     - 0.328 LSB
+     - 0.350 LSB
      -
      -
-     - dnl bench, CI 519965b
+     - dnl bench, CI ee17e38
    * - DNL of the core alone
      - at most 0.75 LSB
-     - 0.142 LSB
-     - 0.305 LSB
-     - 0.161 LSB
-     - dnl bench, analog configuration, CI 519965b
+     - 0.141 LSB
+     - 0.312 LSB
+     - 0.160 LSB
+     - dnl bench, analog configuration, CI ee17e38
    * - noise at 10 MHz, Ci/Cs = 4, 0.4 V tone
      - at most -152 dBc/Hz
      - -159.3 dBc/Hz
      - -160.5 dBc/Hz
      - -158.2 dBc/Hz
-     - kT/C from block capacitances, noise bench, CI 519965b
+     - kT/C from block capacitances, noise bench, CI ee17e38
    * - model cutoff against transistors, trim 16
      - within 3%
      - -0.26%
      - -0.35%
      - -0.32%
      - model bench (model and its block runs against a transistor step of
-       72 samples), CI 519965b: transistors 249.32, 247.96 and 251.01 kHz,
+       72 samples), CI ee17e38: transistors 249.32, 247.96 and 251.01 kHz,
        model 248.68, 247.10 and 250.20 kHz
    * - model cutoff after calibration (own row)
      - 228 to 252 kHz
@@ -325,61 +324,61 @@ takes its parameters from block runs of the same netlists at each corner.
      - 238.7 kHz
      - 241.6 kHz
      - calibration bench (block runs and the model with ennaf_cal),
-       CI 519965b
+       CI ee17e38
    * - SFDR to 12.5 MHz, 30.5 kHz tone (stretch)
      - at least 60 dBc
      - 72.8 dBc
      - 59.1 dBc
      - 64.9 dBc
-     - sfdr bench, model with MIM mismatch, CI 519965b
+     - sfdr bench, model with MIM mismatch, CI ee17e38
    * - bank leakage at 1.0 V (own row)
      - at most 20 nA
      - 4.3 nA
      - 3.9 nA
      - 11.2 nA
-     - share bench, schematic, CI 519965b
+     - share bench, schematic, CI ee17e38
    * - select-gate oxide, thin devices (own row)
      - at most 1.65 V
      - 1.47 V
      - 1.38 V
      - 1.55 V
-     - share bench, schematic, CI 519965b
+     - share bench, schematic, CI ee17e38
    * - comparator offset, 30 mismatch samples (own row)
      - within ±6 mV, mean ± 3 sigma
      - -5.13 to +5.42 mV
      -
      -
-     - comparator bench, schematic, CI 519965b
+     - comparator bench, schematic, CI ee17e38
    * - logic bench failures
      - 0
      - 0 of 1,225 checks
      -
      -
-     - logic bench, Icarus, CI 519965b
+     - logic bench, Icarus, CI ee17e38
    * - unknown outputs after reset
      - 0
      - 0
      -
      -
-     - reset test, Icarus, CI 519965b
+     - reset test, Icarus, CI ee17e38
    * - setup slack, slow and fast with 5% derate
      - at least 0 ns
      - 8.050 ns
      -
      -
-     - flow bench, routed ennaf_cal, CI 519965b
+     - flow bench, routed ennaf_cal, CI ee17e38
    * - hold slack, slow and fast with 5% derate
      - at least 0 ns
      - 0.131 ns
      -
      -
-     - flow bench, routed ennaf_cal, CI 519965b
+     - flow bench, routed ennaf_cal, CI ee17e38
    * - routing DRC violations
      - 0
      - 0
      -
      -
-     - flow bench, CI 519965b
+     - flow bench, CI ee17e38
 
 Power and the limits of the specification at the typical corner only (power,
 the whole-circuit function, the logic and the flow) are given there alone. The
@@ -391,13 +390,14 @@ neither the leakage of the banks nor the comparator's kickback, both of which
 the transistors carry at the compare. The SFDR meets the stretch row at
 typical and fast_hot; at slow_cold the second harmonic of the level-dependent
 select-gate charge reaches -59.1 dBc. The DNL bench integrates
-trapezoidally, which reads the core's DNL at slow_cold 0.03 LSB higher than
-gear (0.305 against 0.277 LSB).
+trapezoidally, which read the core's DNL at slow_cold 0.03 LSB higher than
+gear (0.305 against 0.277 LSB), and its drive lines without kit buffers read it
+0.007 LSB higher again (0.312 LSB).
 
 .. figure:: step_corners.png
 
    Calibrated step at Ci/Cs = 8 at the three corners, 72 samples after done,
-   from the step bench of the CI run of commit 519965b (extracted core, other
+   from the step bench of the CI run of commit ee17e38 (extracted core, other
    blocks schematic), with the ideal three-pole response at a = 8/9.
 
 .. figure:: filter_response.png
@@ -412,7 +412,7 @@ gear (0.305 against 0.277 LSB).
 
    Spectrum of the model's output for a full-swing 30.5 kHz tone, 8192
    samples with a 4-term Blackman-Harris window, unit weights drawn from the
-   kit's MIM mismatch (sfdr bench at typical, CI run of 519965b). Spurs
+   kit's MIM mismatch (sfdr bench at typical, CI run of ee17e38). Spurs
    within 4 bins (12 kHz) of the carrier fall in its main lobe and are not
    seen.
 
@@ -420,13 +420,13 @@ gear (0.305 against 0.277 LSB).
 
    DNL at the 36 segment transitions and bridge carries of the extracted core
    without mismatch at the three corners, from the dnl bench of the core's
-   analog configuration in the CI run of commit 519965b.
+   analog configuration in the CI run of commit ee17e38.
 
 Mismatch and crossed corners
 ----------------------------
 
-Over 30 fixed-seed mismatch samples the untrimmed DNL is at most 0.328 LSB
-(dnl bench, extracted core, CI 519965b). Over 8 fixed-seed mismatch samples at
+Over 30 fixed-seed mismatch samples the untrimmed DNL is at most 0.350 LSB
+(dnl bench, extracted core, CI ee17e38). Over 8 fixed-seed mismatch samples at
 typical the calibrated cutoff of the whole circuit is 241.2 to 246.0 kHz
 (sigma 1.51 kHz) at trim codes 18 to 21 (``make cutoff-mismatch``, extracted
 core). That sweep was recorded with the earlier read of 96 samples and was
@@ -457,7 +457,7 @@ Area
      - drawn layout, DRC clean and LVS matched
    * - ennaf_cal
      - 4,093 µm² of cells, 282 cells
-     - routed by the OpenROAD flow, CI 519965b
+     - routed by the OpenROAD flow, CI ee17e38
    * - other blocks
      - not drawn
      -

@@ -298,8 +298,30 @@ Ci read 89 fF high at typical
    reset pin, and the operating point found it set by direct iteration at
    typical, so the channels of the 20 µm reset switches counted on every ci.
    Gmin stepping from zero (option noopiter) finds it clear at every corner
-   (3.781 pF), each bank is now probed alone while the others are held, and the
-   run fails if the reset is on in any of its 288 points.
+   (3.781 pF), and each bank is now read alone while the others are held.
+
+Reset check read the AC phasor
+   The bus and bank runs were meant to fail if the reset register came up
+   set, but they read v(xshare.reset) after the AC analysis, which is the
+   small-signal phasor of that node and not its level, so the check could
+   never fire. Both runs now keep the operating point and read the reset
+   level from it (6.1e-8 V at typical, 4.5e-6 V at fast_hot and 2.0e-9 V at
+   slow_cold). The corrected check caught the register set when the bank run
+   was tried with a gmin factor of 100.
+
+Bank run by gmin stepping at every code
+   The bank run took 3.7 minutes a corner, because each of its 288 AC points
+   found a fresh operating point by gmin stepping. It now makes one
+   s-parameter run a code with a 10 mΩ port on each ci, which reads each bank
+   with the other two held (96 operating points), and starts each operating
+   point by direct iteration from nodesets that hold the reset register clear
+   and the middle nodes of the bottom-plate switches at vrefl. Without the
+   middle-node nodesets direct iteration failed at most codes, and with the
+   default reltol and vntol the nodes that only leakage sets (a segment off at
+   -20 C) stopped up to 0.3 mV short, 0.04 fF on ci, so the run keeps
+   reltol = 1e-7 and vntol = 1e-9. Every one of the 288 values is unchanged at
+   the three corners, and the run takes 24 s in place of 149 s at typical.
+   Gmin factors of 100 and 1,000 left the register set.
 
 Model bench's transistor step stopped at slow_cold
    In CI the model bench's step deck stopped at slow_cold 159 ns into the
@@ -402,3 +424,89 @@ CI over its budget, attempt 1
    Fewer samples (1,063 against 1,265) and a trapezoidal DNL bench are kept;
    no setting that lowers the cost of a whole-circuit sample kept the
    figures. The item ci_time stays open in ``signoff/pending``.
+
+Step control options left a sample's cost unchanged
+   On the first microsecond of the step bench at typical (ngspice alone, ten
+   samples of the first calibration trial), itl4 of 4, 5 and 7 and trtol of 4
+   gave exactly the iterations and time points of the landed settings, and a
+   largest step of 0.25 ns took 9% more iterations. ngspice takes its
+   truncation tolerance from xtrtol once XSPICE devices are present. A
+   reltol of 2e-3 took 17% fewer iterations, but the output had already
+   moved by up to 0.21 mV within seven samples, a quarter of the drift that
+   failed trapezoidal integration, so it was not carried to the whole-circuit
+   benches.
+
+Clock edges without breakpoints stopped the transient
+   Most of a sample's 323 time points sit at the clock edges. Each 100 ps
+   edge of the bench clock is two breakpoints, after each of which ngspice
+   restarts at a tenth of the step, and every falling edge, which the
+   Johnson counter ignores, takes about 18 points. Only 60 points a sample
+   are the 0.5 ns largest step. A clock with the same 100 ps edges from a
+   behavioural source, which sets no breakpoints, stopped with a time step
+   too small at 310 ns, where the first fall of sample went 1.2 V within one
+   0.2 ns step, and a clock with 1 ns falling edges stopped the same way in
+   the middle of its first fall, at 345 ns. The bench clock keeps its pulse
+   source.
+
+DNL bench driven through 36 line buffers
+   The DNL bench took 2.5 to 3 CPU-minutes a run, 36 runs a CI. Its 36 line
+   buffers held 144 of its 424 transistors. Each code line is now driven by
+   its bridge through 1.7 kΩ, the output resistance of an sg13g2_buf_1 at a
+   rising edge (1.4 to 2.0 kΩ over the corners), into the same rhigh, with
+   the buffer's delays (110 ps rising, 85 ps falling) in the XSPICE gate, so
+   the drive lines rise within 10 ps of the buffered ones at typical. The
+   bus is read 8.3 ns after the lines move and the rhigh is 16 to 109 kΩ, so
+   the buffer's resistance does not reach the read. The supply ramp is
+   50 ns and the pattern has one lead-in conversion in place of four. Run
+   side by side with the old deck on the same mismatch draws, DNL moved by
+   at most 0.0068 LSB (0.3048 to 0.3116 LSB at slow_cold, where the fixed
+   delays leave the lines about 20 ps early) and the LSB by at most 0.0005%,
+   at 1.6 to 2.6 times less CPU. With the buffers gone the mismatch draws of
+   each seed changed, so the 30 samples are new draws. These were tried and
+   not kept: phi1 from the phi1e source through a delayed bridge (bus
+   settled 0.17 to 0.19 mV low), sample without its pulse source (the bus
+   rang 6 µV at the read, because the pulse corners restart trapezoidal
+   integration and damp its ringing), the fall of sample moved 2 ns (DNL
+   0.19 to 0.24 LSB), a largest step of 1 ns (+0.005 LSB), and a shorter
+   conversion (the bus still moves 9 µV after the read at slow_cold).
+
+Share bench kept its cost
+   The share bench takes 6 to 7.5 CPU-minutes a corner, 92% of it in one
+   800 ns transient whose 20 samples each feed a figure (reset, pole, charge,
+   on-resistance, oxide voltage). Its select-gate charge moves by a few
+   hundredths of a femtocoulomb when the start of the run moves by microvolts: at
+   fast_hot, noopiter moved the start by 5 µV and qinj_0p2_fc from 0.985 to
+   0.956 fC, and a deck that builds the probe bank and the share network
+   apart (1.35 to 1.42 times cheaper) moved qinj_0p2_fc by -0.029 fC and
+   qinj_span_fc by +0.043 fC, against 0.01 fC. reltol = 1e-3 moved the
+   charges by up to 0.7 fC and a largest step of 0.5 ns the on-resistance by
+   13 Ω. The bench is unchanged.
+
+Charge run and comparator search near their old cost
+   The model's charge run (q(v) of each select gate) took 68 s at typical and
+   carries about 0.1 fC of numerical error of its own against reltol = 1e-5,
+   so every cheaper setting moved q past 0.005 fC (a largest step of 0.2 ns
+   by 0.053 fC, dropping its first sample by 0.043 fC) and it is unchanged.
+   The comparator search reads an offset binned to 24 µV whose threshold
+   moves by microvolts with step and strobe timing: a 1 ns strobe moved one
+   sample's threshold by 100 µV. The search now strobes 10 ns into each run
+   and stops after its read, and the model's block run takes the offset
+   alone without the figure run, 1.3 times cheaper for the bench and 2.4
+   times for the block run, with the same offsets.
+
+CI over its budget, attempt 2
+   The clean-clone CI of ee17e38 took 4,262 s and 430.0 CPU-minutes on 8
+   cores, with SIGNOFF PASS on both configurations, against 30 minutes and
+   200 CPU-minutes. The same host ran the unchanged step runs 1.37 times
+   faster than in the CI of 519965b (67.0 against 92.8 minutes at
+   slow_cold), so the two totals do not compare directly. The runs of the
+   block benches, block runs and faults came down from 269 to 107 minutes
+   (DNL bench 127.9 to 40.6, the core's DNL runs and faults 45.9 to 13.9,
+   calibration and sfdr 30.2 to 12.5), which is about 90 minutes at the
+   speed of this run. The whole-circuit samples of the step, whole and
+   model benches, about 315 of the 430 minutes, cost what they did: no
+   integration or step setting kept the figures, and a clock without
+   breakpoints stopped the transient. The item ci_time stays open in
+   ``signoff/pending``. To reach 200 CPU-minutes on this host, a
+   whole-circuit sample would have to cost about a third of what it does,
+   through fewer PSP devices or fewer Newton iterations a sample.

@@ -40,19 +40,17 @@ start the 100 MHz clock at 300 ns.
 ## Results
 
 Every figure below comes from the clean-clone run of `.ci/run` on commit
-519965b, which ran `signoff run` on both configurations side by side on 8
-cores in 6,768 s and 669.9 CPU-minutes. Both configurations gave SIGNOFF PASS,
-with every fault caught. The step, model and calibration figures are read
-again from that run's records with the step read of the current commit, whose
-tail is fitted to the second half of the record; that run read them with a
-tail fitted to the whole record, 0.05% to 0.08% lower in cutoff (the printed
-figures were 244.075, 241.104 and 243.886 kHz). Since that run the whole
-bench's holds around its full-scale steps were cut from 12 to 8 samples, and
-its figures here come from that bench run alone with `signoff sim` on commit
-682b18c (in 519965b, with holds of 12 samples, it gave 1.16 LSB and 91.2 µW). ennaf_dac_core is simulated from its
-extracted layout (capacitance only) in both configurations, every other block
-from its schematic with estimated wire loads, and the model from block runs
-of the same netlists at each corner.
+ee17e38, which ran `signoff run` on both configurations side by side on 8
+cores in 4,262 s and 430.0 CPU-minutes. Both configurations gave SIGNOFF PASS,
+with every fault caught. ennaf_dac_core is simulated from its extracted layout
+(capacitance only) in both configurations, every other block from its
+schematic with estimated wire loads, and the model from block runs of the same
+netlists at each corner. The whole-circuit decks and circuits are those of the
+earlier CI run of 519965b, and every whole-circuit and model figure is the same
+as that run's read with the current step read. The DNL bench has changed
+since: its 30 samples are new mismatch draws (the worst was 0.328 LSB in
+519965b), and its drive lines no longer pass through kit buffers
+(see Verification cost).
 
 | Figure | Limit | typical | slow_cold | fast_hot | Source |
 |---|---|---|---|---|---|
@@ -61,10 +59,10 @@ of the same netlists at each corner.
 | attenuation at 2.4 MHz | at least 38 dB | 42.61 dB | 43.05 dB | 42.47 dB | step bench, extracted core |
 | calibration time | at most 200 sample clocks | 130 | 130 | 130 | step bench with ennaf_cal, extracted core |
 | fit error of the step, 72 samples | at most 4 LSB | 0.62 LSB | 1.21 LSB | 0.39 LSB | step bench, extracted core |
-| fit error of ramp, steps and sine | at most 4 LSB | 1.21 LSB | | | whole bench, run alone on 682b18c, extracted core |
-| power with a full-swing sine | at most 300 µW | 91.3 µW | | | whole bench, run alone on 682b18c, extracted core |
-| DNL untrimmed, 30 mismatch samples | at most 0.75 LSB | 0.328 LSB, worst sample | | | dnl bench, extracted core |
-| DNL of the core alone, no mismatch | at most 0.75 LSB | 0.142 LSB | 0.305 LSB | 0.161 LSB | dnl bench, analog configuration, extracted core |
+| fit error of ramp, steps and sine | at most 4 LSB | 1.21 LSB | | | whole bench, extracted core |
+| power with a full-swing sine | at most 300 µW | 91.3 µW | | | whole bench, extracted core |
+| DNL untrimmed, 30 mismatch samples | at most 0.75 LSB | 0.350 LSB, worst sample | | | dnl bench, extracted core |
+| DNL of the core alone, no mismatch | at most 0.75 LSB | 0.141 LSB | 0.312 LSB | 0.160 LSB | dnl bench, analog configuration, extracted core |
 | noise at 10 MHz, Ci/Cs = 4 | at most -152 dBc/Hz | -159.3 dBc/Hz | -160.5 dBc/Hz | -158.2 dBc/Hz | kT/C estimate from block capacitances, noise bench, extracted core |
 | model cutoff against transistors, trim code 16 | within 3% | -0.26% | -0.35% | -0.32% | model bench: model 248.68, 247.10 and 250.20 kHz against transistors 249.32, 247.96 and 251.01 kHz |
 | model cutoff after calibration (own row) | 228 to 252 kHz | 240.2 kHz | 238.7 kHz | 241.6 kHz | calibration bench, model with ennaf_cal, trim code 21 at each corner |
@@ -76,11 +74,13 @@ of the same netlists at each corner.
 | bank leakage at 1.0 V (own row) | at most 20 nA | 4.3 nA | 3.9 nA | 11.2 nA | share bench, schematic |
 | select-gate oxide, thin devices (own row) | at most 1.65 V | 1.47 V | 1.38 V | 1.55 V | share bench, schematic |
 | comparator offset, 30 mismatch samples (own row) | within ±6 mV, mean ± 3 sigma | -5.13 to +5.42 mV | | | comparator bench, schematic |
-| peak of bus and bridge node | vrefh + 0.1 V (plan) | 1.026 / 1.029 V | | | whole bench, run alone on 682b18c, extracted core |
+| peak of bus and bridge node | vrefh + 0.1 V (plan) | 1.026 / 1.029 V | | | whole bench, extracted core |
 | DRC, LVS of ennaf_dac_core | zero errors, match | clean; netgen: circuits match uniquely | | | analog configuration, 25,884 µm² |
 
 The DNL figures come from trapezoidal integration, which moved the core's
-DNL at slow_cold from 0.277 to 0.305 LSB; the other benches keep gear.
+DNL at slow_cold from 0.277 to 0.305 LSB, and from drive lines driven through
+the output resistance of a kit buffer, which moved it to 0.312 LSB. The other
+benches keep gear.
 
 The faults are all caught in that run. The drive lines of LSB weights 8 and 16
 exchanged in the core's schematic and layout script give 16.0 to 16.2 LSB on
@@ -99,8 +99,9 @@ CI is budgeted in CPU minutes, because machines of this kind differ in speed
 by 1.6 times and a later one may have only 2 cores. `.ci/run` prints its wall
 time and the CPU minutes of everything it ran (bash's `times`). The budget is
 200 CPU-minutes, at most 30 minutes on 8 cores and no run over 30 minutes,
-with each bench's time-out at twice its run. CI does not meet it yet, and the
-item ci_time stays in `signoff/pending` with the figures of the run above.
+with each bench's time-out at twice its run. CI does not meet it yet. The
+item ci_time stays in `signoff/pending` with the figures of the run above,
+after two recorded attempts (doc/failures.rst).
 
 The cost sits in whole-circuit samples. A sample of the step bench's circuit
 (1,130 PSP transistors with the bench's drivers) takes about 320 accepted time
@@ -108,7 +109,8 @@ points and 1,640 to 1,770 Newton iterations, 90% of its time in device
 evaluation. `make profile` times 20 samples of the first calibration trial at
 each corner. The figures below come from the profile bench (schematic blocks,
 extracted core) with the step circuit of d14ccd2 (references applied with
-vdd) and of the current commit, both with the landed settings (gear
+vdd) and of 2779566, whose whole-circuit decks are those of the current
+commit, both with the landed settings (gear
 integration, largest step 0.5 ns). The six
 runs ran side by side with one more, seven runs sharing the 8 cores, so their
 seconds compare with each other but read above a quiet machine's.
@@ -144,32 +146,65 @@ model's transistor step follows the same read. The whole pattern now has a
 ramp of 32 samples, which still crosses every MSB segment, holds of 8 samples
 around its three full-scale steps, and the same 80-sample sine.
 
-The table gives each bench of the CI run of 519965b: its whole-circuit
-samples and the wall minutes of its single-threaded runs, with eight to ten
-runs sharing the 8 cores, so they read somewhat above CPU time (the run's
-669.9 CPU-minutes against 724 minutes added up here).
+The same samples of the first calibration trial took 15.5 s each at typical
+with ngspice alone on this host on another day (the step deck of CI 519965b,
+run by hand), and 15.9 s with six such runs side by side, so the host's speed
+on the day, not the load of CI, set the 25 s above.
 
-| Bench | Configuration | Runs | Whole-circuit samples | Minutes, all runs | Minutes, longest run |
-|---|---|---|---|---|---|
-| step, calibration and 72 samples | ennaf | 3 corners | 3 × 216 | 265.8 | 92.8 (slow_cold) |
-| whole, ramp, steps and sine | ennaf | typical | 163 (151 since) | 71.2 | 71.2 |
-| model, block runs and the transistor step | ennaf | 3 corners | 3 × 88 | 113.9 | 39.2 (slow_cold) |
-| dnl, core with its drive buffers and the select gates | ennaf | 30 samples | | 127.9 | 5.2 |
-| calibration, block runs and the model | ennaf | 3 corners | | 15.9 | 6.0 |
-| sfdr, block runs and 8,704 model samples | ennaf | 3 corners | | 14.3 | 5.3 |
-| noise, block capacitances | ennaf | 3 corners | | 1.1 | 0.5 |
-| share | ennaf | 3 corners | | 28.3 | 9.5 |
-| comparator offset | ennaf | 30 samples | | 20.3 | 0.8 |
-| logic bench and reset test, flow | ennaf | once each | | 3.4 | 3.3 |
-| faults of ennaf | ennaf | 3 | | 16.4 | 6.0 |
-| dnl on the extracted core | ennaf_dac_core | 3 corners | | 24.7 | 9.9 |
-| the two faults of the core | ennaf_dac_core | 2 | | 21.2 | 8.5 |
+Of the 323 time points of a sample at typical, about 60 are the 0.5 ns
+largest step in the quiet parts of the phases. Each 100 ps edge of the bench
+clock is two breakpoints, after each of which ngspice restarts at a tenth of
+the step, so every falling clock edge, which the Johnson counter ignores,
+takes about 18 points and every rising edge 40 to 56. A clock with the same
+edges and no breakpoints, and one with 1 ns falling edges, both stopped the
+transient with a time step too small in their first samples, and itl4,
+trtol and a smaller largest step left the cost as it was or raised it
+(doc/failures.rst).
+
+The second attempt cut the benches that do not hold the whole circuit. The
+DNL bench drives its code lines from the bridges through 1.7 kΩ, the output
+resistance of the sg13g2_buf_1 that each line had, with that buffer's delays,
+into the same rhigh, so its 424 transistors are now 268, and it starts
+after a 50 ns supply ramp. Run side by side with the old deck on the same
+mismatch draws at typical and in the analog configuration at slow_cold and
+fast_hot, its DNL moved by at most 0.007 LSB, for 1.6 to 2.6 times less CPU.
+The model's bank run reads all three banks from one s-parameter run a code
+and starts each operating point by direct iteration from nodesets, in place
+of 288 AC analyses each with gmin stepping, and gives the same 288 values at
+every corner in a sixth of the time. The comparator search strobes 10 ns into
+each of its runs and stops after its read, and the model's block run takes
+the offset alone, with the same offsets. The share bench and the model's
+charge run are unchanged, because every cheaper setting tried moved their
+select-gate charges by more than 0.01 fC.
+
+The table gives each bench of the CI run of ee17e38: its whole-circuit
+samples and the wall minutes of its single-threaded runs, with up to eight
+runs sharing the 8 cores (433.6 minutes added up here against the run's
+430.0 CPU-minutes). The last column gives the same bench in the CI run of
+519965b, on the same host on a slower day, which ran the unchanged step runs
+1.37 times slower.
+
+| Bench | Configuration | Runs | Whole-circuit samples | Minutes, all runs | Minutes, longest run | Minutes in 519965b |
+|---|---|---|---|---|---|---|
+| step, calibration and 72 samples | ennaf | 3 corners | 3 × 216 | 193.9 | 67.0 (slow_cold) | 265.8 |
+| whole, ramp, steps and sine | ennaf | typical | 151 | 49.8 | 49.8 | 71.2 (163 samples) |
+| model, block runs and the transistor step | ennaf | 3 corners | 3 × 88 | 79.6 | 27.9 (slow_cold) | 113.9 |
+| dnl, core with its drive lines and the select gates | ennaf | 30 samples | | 40.6 | 1.6 | 127.9 |
+| calibration, block runs and the model | ennaf | 3 corners | | 6.8 | 2.4 | 15.9 |
+| sfdr, block runs and 8,704 model samples | ennaf | 3 corners | | 5.7 | 2.0 | 14.3 |
+| noise, block capacitances | ennaf | 3 corners | | 1.0 | 0.4 | 1.1 |
+| share | ennaf | 3 corners | | 20.7 | 7.2 | 28.3 |
+| comparator offset | ennaf | 30 samples | | 13.2 | 0.5 | 20.3 |
+| logic bench and reset test, flow | ennaf | once each | | 2.4 | 2.3 | 3.4 |
+| faults of ennaf | ennaf | 3 | | 6.0 | 2.2 | 16.4 |
+| dnl on the extracted core | ennaf_dac_core | 3 corners | | 7.2 | 2.8 | 24.7 |
+| the two faults of the core | ennaf_dac_core | 2 | | 6.7 | 2.7 | 21.2 |
 
 The longest path of CI is the calibration floor of the slow_cold step run,
-92.8 minutes, and the whole bench, which starts only once the 30 DNL samples
-have their cores and ends about 102 minutes into the run; the faults of ennaf
-follow (619 s). Each whole-circuit bench's time-out is at least twice its run
-here (step 190, whole 145 and model 80 minutes).
+67.0 minutes, and the faults of ennaf follow (228 s). The whole bench now
+starts once the 30 DNL samples, now 1.6 minutes each at the most, have
+their cores. Each whole-circuit bench's time-out is at least twice its run in
+the slower CI run (step 190, whole 145 and model 80 minutes).
 
 ## Layout
 
