@@ -231,9 +231,10 @@ Electrical characteristics
 Every row is met at every corner of the specification: typical (tt, 1.2 V,
 27 C), slow_cold (ss, 1.14 V, -20 C, MIM and resistors wcs) and fast_hot (ff,
 1.26 V, 85 C, bcs). Every figure comes from the clean-clone CI run of commit
-ee17e38, whose circuits are the ones described here. Its whole-circuit and
-model figures are the same as those of the earlier CI run of 519965b, read
-with the current step read. The DNL bench of ee17e38 drives its code lines
+ee17e38, whose circuits are the ones described here. Its step, model and
+calibration figures are the same as those of the earlier CI run of 519965b,
+read with the current step read, and its whole bench, whose holds were cut
+from 12 to 8 samples since, gives the figures of its run alone on 682b18c. The DNL bench of ee17e38 drives its code lines
 through the output resistance of a kit buffer in place of the buffer, and its
 30 mismatch samples are new draws.
 ennaf_dac_core is simulated from its extracted layout (capacitance only) and

@@ -45,9 +45,11 @@ cores in 4,262 s and 430.0 CPU-minutes. Both configurations gave SIGNOFF PASS,
 with every fault caught. ennaf_dac_core is simulated from its extracted layout
 (capacitance only) in both configurations, every other block from its
 schematic with estimated wire loads, and the model from block runs of the same
-netlists at each corner. The whole-circuit decks and circuits are those of the
-earlier CI run of 519965b, and every whole-circuit and model figure is the same
-as that run's read with the current step read. The DNL bench has changed
+netlists at each corner. The circuits and the step and model decks are those
+of the earlier CI run of 519965b, and their figures are the same as that run's
+read with the current step read. The whole bench, whose holds around its
+full-scale steps were cut from 12 to 8 samples since 519965b, gives the figures
+of its run alone on 682b18c. The DNL bench has changed
 since: its 30 samples are new mismatch draws (the worst was 0.328 LSB in
 519965b), and its drive lines no longer pass through kit buffers
 (see Verification cost).
