@@ -2,11 +2,11 @@ Ennaf profile bench: cost of a whole-circuit sample in the calibration of the st
 .include $ROOT/benches/step_circuit.inc
 
 * 20 samples of the first calibration trial, after the supply ramp and the reset
-.tran 100p 1.4u 0 0.5n
+.tran 100p 1.175u 0 0.5n
 .save v(out)
 .control
 set num_threads=1
-stop when time > 600n
+stop when time > 375n
 run
 rusage time totiter accept rejected
 delete all

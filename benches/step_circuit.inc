@@ -2,12 +2,13 @@
 .include $ROOT/cells/ennaf.spice
 .include $ROOT/benches/sources.inc
 
-* code held at full scale by one buffer: the step is the release of the final reset
-xcode code_high vdd_drive vdd_drive 0 sg13g2_buf_1
+* code held at full scale through the buffer's output resistance: the step is the release of
+* the final reset
+rcode vdd_drive code_high 1.7k
 
 * calibration logic in Icarus
 * released 85 ns after the first clock edge, between two edges of sample
-vrst rst_source 0 pwl(0 0 385n 0 385.1n {vdd})
+vrst rst_source 0 pwl(0 0 {clock_start + 85n} 0 {clock_start + 85.1n} {vdd})
 vstart start_source 0 0
 vratio8 ratio8_source 0 {vdd}
 vratio16 ratio16_source 0 0
@@ -17,20 +18,32 @@ acal_in [sample rst_source start_source decision ratio8_source ratio16_source]
 acal [sample_d rst_d start_d decision_d ratio8_req_d ratio16_req_d]
 + [trim0_l trim1_l trim2_l trim3_l trim4_l cal_l calhigh_l cireset_l compare_l done_l range_l ratio8_l ratio16_l] null cal_logic
 .model cal_logic d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/ennaf_cal_cosim.vvp"] delay=1n
-acal_out [trim0_l trim1_l trim2_l trim3_l trim4_l cal_l calhigh_l cireset_l compare_l done_l range_l ratio8_l ratio16_l]
-+ [trim0_d trim1_d trim2_d trim3_d trim4_d cal_d calhigh_d cireset_d compare_d done_d range_d ratio8_d ratio16_d] to_analog
-.model to_analog dac_bridge(out_low=0 out_high={vdd} t_rise=100p t_fall=100p)
-xcal_trim0 trim0 trim0_d vdd_drive 0 sg13g2_buf_1
-xcal_trim1 trim1 trim1_d vdd_drive 0 sg13g2_buf_1
-xcal_trim2 trim2 trim2_d vdd_drive 0 sg13g2_buf_1
-xcal_trim3 trim3 trim3_d vdd_drive 0 sg13g2_buf_1
-xcal_trim4 trim4 trim4_d vdd_drive 0 sg13g2_buf_1
-xcal_cal cal cal_d vdd_drive 0 sg13g2_buf_1
-xcal_calhigh calhigh calhigh_d vdd_drive 0 sg13g2_buf_1
-xcal_cireset cireset cireset_d vdd_drive 0 sg13g2_buf_1
-xcal_compare compare compare_d vdd_drive 0 sg13g2_buf_1
-xcal_ratio8 ratio8 ratio8_d vdd_drive 0 sg13g2_buf_1
-xcal_ratio16 ratio16 ratio16_d vdd_drive 0 sg13g2_buf_1
+
+* logic lines
+adelay_trim0 trim0_l trim0_b line_delay
+adelay_trim1 trim1_l trim1_b line_delay
+adelay_trim2 trim2_l trim2_b line_delay
+adelay_trim3 trim3_l trim3_b line_delay
+adelay_trim4 trim4_l trim4_b line_delay
+adelay_cal cal_l cal_b line_delay
+adelay_calhigh calhigh_l calhigh_b line_delay
+adelay_cireset cireset_l cireset_b line_delay
+adelay_compare compare_l compare_b line_delay
+adelay_ratio8 ratio8_l ratio8_b line_delay
+adelay_ratio16 ratio16_l ratio16_b line_delay
+acal_out [trim0_b trim1_b trim2_b trim3_b trim4_b cal_b calhigh_b cireset_b compare_b done_l ratio8_b ratio16_b]
++ [trim0_d trim1_d trim2_d trim3_d trim4_d cal_d calhigh_d cireset_d compare_d done_d ratio8_d ratio16_d] line_edge
+rline_trim0 trim0_d trim0 1.7k
+rline_trim1 trim1_d trim1 1.7k
+rline_trim2 trim2_d trim2 1.7k
+rline_trim3 trim3_d trim3 1.7k
+rline_trim4 trim4_d trim4 1.7k
+rline_cal cal_d cal 1.7k
+rline_calhigh calhigh_d calhigh 1.7k
+rline_cireset cireset_d cireset 1.7k
+rline_compare compare_d compare 1.7k
+rline_ratio8 ratio8_d ratio8 1.7k
+rline_ratio16 ratio16_d ratio16 1.7k
 
 * device
 xdut vdd 0 vrefh vrefl vmid clk code_high code_high code_high code_high code_high code_high code_high code_high code_high code_high code_high code_high code_high

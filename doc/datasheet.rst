@@ -222,8 +222,8 @@ range and are removed before it at power-down, because a reference above an
 unpowered vdd forward-biases the n-wells of the precharge switches and of the
 comparator's input pair. The clock may start once the references have
 settled. The benches ramp
-vdd from 0 V in 200 ns, apply the references from 200 to 250 ns and start the
-clock at 300 ns.
+vdd from 0 V in 50 ns, apply the references from 50 to 62.5 ns and start the
+clock at 75 ns.
 
 Electrical characteristics
 --------------------------
@@ -231,15 +231,12 @@ Electrical characteristics
 Every row is met at every corner of the specification: typical (tt, 1.2 V,
 27 C), slow_cold (ss, 1.14 V, -20 C, MIM and resistors wcs) and fast_hot (ff,
 1.26 V, 85 C, bcs). Every figure comes from the clean-clone CI run of commit
-ee17e38, whose circuits are the ones described here. Its step, model and
-calibration figures are the same as those of the earlier CI run of 519965b,
-read with the current step read, and its whole bench, whose holds were cut
-from 12 to 8 samples since, gives the figures of its run alone on 682b18c. The DNL bench of ee17e38 drives its code lines
-through the output resistance of a kit buffer in place of the buffer, and its
-30 mismatch samples are new draws.
-ennaf_dac_core is simulated from its extracted layout (capacitance only) and
-every other block from its schematic with estimated wire loads. The model
-takes its parameters from block runs of the same netlists at each corner.
+@CI@, whose circuits are the ones described here. ennaf_dac_core is simulated
+from its extracted layout (capacitance only) and every other block from its
+schematic with estimated wire loads. The model takes its parameters from
+block runs of the same netlists at each corner. The benches drive each code
+and logic line of the device through 1.7 kΩ with the delays of an
+sg13g2_buf_1, in place of the buffer itself.
 
 .. list-table::
    :header-rows: 1
@@ -250,150 +247,169 @@ takes its parameters from block runs of the same netlists at each corner.
      - typical
      - slow_cold
      - fast_hot
-     - Source and run
+     - Source
    * - cutoff after calibration, Ci/Cs = 8
      - 228 to 252 kHz
-     - 244.2 kHz
-     - 241.3 kHz
-     - 244.0 kHz
-     - step bench, CI ee17e38
+     - @CI@
+     - @CI@
+     - @CI@
+     - step bench
    * - trim code after calibration
      -
-     - 19
-     - 20
-     - 20
-     - step bench, CI ee17e38
+     - @CI@
+     - @CI@
+     - @CI@
+     - step bench
    * - attenuation at 2.4 MHz against 10 kHz
      - at least 38 dB
-     - 42.6 dB
-     - 43.0 dB
-     - 42.5 dB
-     - step bench, CI ee17e38
+     - @CI@
+     - @CI@
+     - @CI@
+     - step bench
    * - calibration time
      - at most 200 sample clocks
-     - 130
-     - 130
-     - 130
-     - step bench with ennaf_cal, CI ee17e38
+     - @CI@
+     - @CI@
+     - @CI@
+     - step bench with ennaf_cal
    * - step against the fitted three-pole recursion, 72 samples
      - at most 4 LSB
-     - 0.62 LSB
-     - 1.21 LSB
-     - 0.39 LSB
-     - step bench, CI ee17e38
+     - @CI@
+     - @CI@
+     - @CI@
+     - step bench
    * - ramp, steps and sine against the recursion
      - at most 4 LSB
-     - 1.21 LSB
+     - @CI@
      -
      -
-     - whole bench, CI ee17e38
+     - whole bench
    * - power, full-swing sine
      - at most 300 µW
-     - 91.3 µW
+     - @CI@
      -
      -
-     - whole bench, CI ee17e38
+     - whole bench
    * - DNL untrimmed, 30 mismatch samples
      - at most 0.75 LSB
      - 0.350 LSB
      -
      -
-     - dnl bench, CI ee17e38
+     - dnl bench
    * - DNL of the core alone
      - at most 0.75 LSB
      - 0.141 LSB
      - 0.312 LSB
      - 0.160 LSB
-     - dnl bench, analog configuration, CI ee17e38
+     - dnl bench, analog configuration
    * - noise at 10 MHz, Ci/Cs = 4, 0.4 V tone
      - at most -152 dBc/Hz
      - -159.3 dBc/Hz
      - -160.5 dBc/Hz
      - -158.2 dBc/Hz
-     - kT/C from block capacitances, noise bench, CI ee17e38
-   * - model cutoff against transistors, trim 16
-     - within 3%
-     - -0.26%
-     - -0.35%
-     - -0.32%
-     - model bench (model and its block runs against a transistor step of
-       72 samples), CI ee17e38: transistors 249.32, 247.96 and 251.01 kHz,
-       model 248.68, 247.10 and 250.20 kHz
+     - kT/C from block capacitances, noise bench
+   * - model cutoff against transistors, at the transistors' trim code
+     - -3% to +3%
+     - @CI@
+     - @CI@
+     - @CI@
+     - step bench (the model from the block runs of the corner against the
+       calibrated transistor step)
+   * - trim codes of model and transistors, each calibrated (own row)
+     - at most 3 codes apart
+     - @CI@
+     - @CI@
+     - @CI@
+     - step bench, model and transistors each with ennaf_cal
    * - model cutoff after calibration (own row)
      - 228 to 252 kHz
      - 240.2 kHz
      - 238.7 kHz
      - 241.6 kHz
-     - calibration bench (block runs and the model with ennaf_cal),
-       CI ee17e38
+     - calibration bench (block runs and the model with ennaf_cal)
    * - SFDR to 12.5 MHz, 30.5 kHz tone (stretch)
      - at least 60 dBc
      - 72.8 dBc
      - 59.1 dBc
      - 64.9 dBc
-     - sfdr bench, model with MIM mismatch, CI ee17e38
+     - sfdr bench, model with MIM mismatch
    * - bank leakage at 1.0 V (own row)
      - at most 20 nA
      - 4.3 nA
      - 3.9 nA
      - 11.2 nA
-     - share bench, schematic, CI ee17e38
+     - share bench, schematic
    * - select-gate oxide, thin devices (own row)
      - at most 1.65 V
      - 1.47 V
      - 1.38 V
      - 1.55 V
-     - share bench, schematic, CI ee17e38
+     - share bench, schematic
    * - comparator offset, 30 mismatch samples (own row)
      - within ±6 mV, mean ± 3 sigma
      - -5.13 to +5.42 mV
      -
      -
-     - comparator bench, schematic, CI ee17e38
+     - comparator bench, schematic
    * - logic bench failures
      - 0
      - 0 of 1,225 checks
      -
      -
-     - logic bench, Icarus, CI ee17e38
+     - logic bench, Icarus
    * - unknown outputs after reset
      - 0
      - 0
      -
      -
-     - reset test, Icarus, CI ee17e38
+     - reset test, Icarus
    * - setup slack, slow and fast with 5% derate
      - at least 0 ns
      - 8.050 ns
      -
      -
-     - flow bench, routed ennaf_cal, CI ee17e38
+     - flow bench, routed ennaf_cal
    * - hold slack, slow and fast with 5% derate
      - at least 0 ns
      - 0.131 ns
      -
      -
-     - flow bench, routed ennaf_cal, CI ee17e38
+     - flow bench, routed ennaf_cal
    * - routing DRC violations
      - 0
      - 0
      -
      -
-     - flow bench, CI ee17e38
+     - flow bench
 
 Power and the limits of the specification at the typical corner only (power,
 the whole-circuit function, the logic and the flow) are given there alone. The
-model's cutoff at trim code 16 is compared with the transistors at the same
-corner and code. The model reads the transistors' step 0.26% to 0.35% low at trim code 16. After
-calibration the model lands at trim code 21 at every corner, one or two codes
-above the transistors, and its cutoff about 1.5% lower. The model holds
-neither the leakage of the banks nor the comparator's kickback, both of which
-the transistors carry at the compare. The SFDR meets the stretch row at
-typical and fast_hot; at slow_cold the second harmonic of the level-dependent
-select-gate charge reaches -59.1 dBc. The DNL bench integrates
-trapezoidally, which read the core's DNL at slow_cold 0.03 LSB higher than
-gear (0.305 against 0.277 LSB), and its drive lines without kit buffers read it
-0.007 LSB higher again (0.312 LSB).
+whole bench runs at typical, at Ci/Cs = 8 and trim code 16 without
+calibration, with a ramp of 32 samples that crosses every MSB segment, three
+full-scale steps with holds of 8 samples, and an 80-sample sine. Its holds let
+out move by at most about 40 mV at each full-scale code step (5% of the step),
+and its 312 kHz sine spans 0.42 to 0.89 V, so the settled full-scale response
+at typical comes from the step bench.
+
+The step bench compares the model with the transistors at each corner. While
+the whole circuit calibrates and records its step, the bench makes the
+model's block runs of the same corner (bus, banks, select-gate charge and
+comparator offset), calibrates the model with ennaf_cal, and then steps it at
+the trim code that the transistors' calibration found. Both steps are read by
+the same measurement, and the model row gives the model's cutoff less the
+transistors' in percent of theirs. The trim code of the model's own
+calibration must lie within 3 codes of the transistors'. That row holds the
+model's compare path, which the cutoff row cannot see: a model that strobes
+one share early lands about 6.5 codes away while its filter still agrees. In
+the calibration bench the model lands at trim code 21 at every corner. The
+model holds neither the leakage of the banks nor the comparator's kickback,
+both of which the transistors carry at the compare.
+
+The SFDR meets the stretch row at typical and fast_hot; at slow_cold the
+second harmonic of the level-dependent select-gate charge reaches -59.1 dBc.
+The DNL bench integrates trapezoidally, which read the core's DNL at slow_cold
+0.03 LSB higher than gear (0.305 against 0.277 LSB), and its drive lines
+without kit buffers read it 0.007 LSB higher again (0.312 LSB).
 
 .. figure:: step_corners.png
 
@@ -427,7 +443,7 @@ Mismatch and crossed corners
 ----------------------------
 
 Over 30 fixed-seed mismatch samples the untrimmed DNL is at most 0.350 LSB
-(dnl bench, extracted core, CI ee17e38). Over 8 fixed-seed mismatch samples at
+(dnl bench, extracted core, CI @CI@). Over 8 fixed-seed mismatch samples at
 typical the calibrated cutoff of the whole circuit is 241.2 to 246.0 kHz
 (sigma 1.51 kHz) at trim codes 18 to 21 (``make cutoff-mismatch``, extracted
 core). That sweep was recorded with the earlier read of 96 samples and was
@@ -458,7 +474,7 @@ Area
      - drawn layout, DRC clean and LVS matched
    * - ennaf_cal
      - 4,093 µm² of cells, 282 cells
-     - routed by the OpenROAD flow, CI ee17e38
+     - routed by the OpenROAD flow, CI @CI@
    * - other blocks
      - not drawn
      -
@@ -490,6 +506,8 @@ Its parameters come from block runs at the corner: Cs and the DAC array's
 share of it on the bus with the share network attached, Ci at every ratio and
 trim code from each bank with its own load (ci3 with the mixer and comparator),
 q(v) from the share network with its banks, and the comparator's offset.
+In sign-off the step, calibration and sfdr benches make these block runs at
+their corner.
 ``make model`` runs the model alone at typical in well under a second with
 the parameters of a recorded block run (model/typical/ennaf_params.svh),
 prints its cutoff at trim code 16 and calibrates it with ennaf_cal.
@@ -502,5 +520,5 @@ items: the wiring part of the bridge-node parasitic (0.42 Cu against 0.2 Cu;
 the DNL row is met), the gate-to-bulk voltage of the bootstrapped select gates
 (about 2.0 V against the 1.65 V the kit allows), the change of the select-gate
 charge over the signal range (3.04 to 3.55 fC against 3 fC), the full-scale
-error at two crossed corners, and the time of CI against the 30 minutes aimed
-at.
+error at two crossed corners, and the time of CI against the 30 minutes and
+200 CPU-minutes aimed at.

@@ -109,7 +109,7 @@ First review
      - Vbus = vrefh - 0.8 V·g·(1023 - code)/1023 with
        g = (1023/32)Cu/((1023/32)Cu + Cbus).
      - The model sets the bus with this form and every unit its own weight;
-       row model_cutoff (model bench, every corner); dac_block bench prints
+       row model_cutoff (step bench, every corner); dac_block bench prints
        the bus level at codes 0, 1023 and between.
    * - 11
      - minor
@@ -289,10 +289,10 @@ Review of the plan for the drawn core and the model
        the DAC core nor a bank holds, and ci3 carries the mixer and
        comparator. A model built from the core and a plain bank reads the
        cutoff 3% to 4% off the transistors.
-     - The model bench takes Cs on the bus with the share network attached,
-       and every Ci from its own bank with its own load, at every ratio and
-       trim code.
-     - Row model_cutoff (model bench, every corner).
+     - The model's block runs take Cs on the bus with the share network
+       attached, and every Ci from its own bank with its own load, at every
+       ratio and trim code.
+     - Row model_cutoff (step bench, every corner).
    * - 24
      - serious
      - The model fault cannot fail the model row, because a slip in a block
@@ -367,7 +367,10 @@ whose covering run does not exist yet are listed in ``signoff/pending``.
        transistors'.
      - The difference is found on the transistors first, out against the
        model at each strobe, before the correction moves.
-     - Not built yet (model_calibration_code in ``signoff/pending``).
+     - Row calibration_code_agreement (step bench, every corner) holds the
+       two calibrated codes within 3 of each other. Finding the difference
+       on the transistors is not built yet (model_calibration_code in
+       ``signoff/pending``).
    * - 30
      - minor
      - ci3 sits 54 fF above ci1 and ci2 at every ratio, so the three poles are
@@ -402,5 +405,68 @@ Review of the model, logic and datasheet
        switches and the comparator pair.
      - The datasheet gives a power-up order, and every bench with a supply
        ramp applies the references after vdd.
-     - benches/sources.inc (step, whole, model and profile benches) and the
-       dnl bench.
+     - benches/sources.inc (step, whole and profile benches) and the dnl
+       bench.
+
+Review of the plan after two cost attempts
+------------------------------------------
+
+After the second attempt at the cost of verification, the plan's sections on
+the model and on the CI budget were read again.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 10 34 30 22
+
+   * - #
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - 33
+     - moderate
+     - The model row cannot see the model's compare path. A model that
+       strobes after the 21st share in place of the 22nd compares at 0.4786
+       of the step in place of 0.5079, lands at Ci/Cs = 7.73 and calibrates
+       4.6% high, at 245 to 250 kHz, which is inside 228 to 252 kHz. At the
+       transistors' trim code its filter still agrees with theirs within
+       0.33%.
+     - The step bench also calibrates the model with ennaf_cal and prints
+       both calibrated trim codes side by side, and a row of the project's
+       own holds them within 3 codes of each other. They lie 1 to 2 codes
+       apart, and the late strobe puts them about 6.5 codes apart.
+     - Row calibration_code_agreement of the project's own (step bench,
+       every corner).
+   * - 34
+     - moderate
+     - The plan's model section still had the model bench step the
+       transistors on its own at trim code 16. Built as written, either no
+       bench prints the locked model figure, or both benches run and CI
+       carries about 3 × 106 more whole-circuit samples, some 90 CPU-minutes.
+     - The model is compared with the transistors on the step bench at the
+       calibrated trim code, and the model bench is removed.
+     - Row model_cutoff (step bench, every corner).
+   * - 35
+     - moderate
+     - The model row set only an upper limit of 3%. Once the figure is
+       signed, a model that lacks the 45 fF of the share network on the bus
+       reads -4.0% at fast_hot and passes.
+     - The row holds the signed figure within -3% to +3%. The measurement's
+       tests feed a model step 4% high and one 4% low against a known
+       transistor step, and both read outside the window. A missing or
+       garbled model record fails.
+     - Row model_cutoff; the model_agreement cases of tests/test_model.tcl,
+       run by make test.
+   * - 36
+     - minor
+     - The budget mixed the figures of two hosts. Three step runs in
+       180 CPU-minutes are 60 minutes each, over the 55-minute longest run
+       that the plan set, and three runs of 60 minutes need 120 minutes on
+       2 cores, not 110.
+     - Every figure is given for one host. On the fastest, a sample takes
+       about 15 s alone and 18 s with eight runs side by side, the slow_cold
+       step run 52 to 62 minutes, and CI must end within 70 minutes, so a
+       host 1.64 times slower ends within 115. A machine with 2 cores needs
+       at least 170 minutes.
+     - Wall time and CPU minutes printed by .ci/run; the bench time-outs of
+       the sign-off configuration; item ci_time in ``signoff/pending``.

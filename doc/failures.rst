@@ -331,6 +331,7 @@ Model bench's transistor step stopped at slow_cold
    itself the ramp failed. Clocked from a buffered copy of sample, the deck
    ran through at all three corners on the netlists of that CI run (ngspice
    alone), with the cutoff at typical and fast_hot within 0.01 kHz of CI.
+   The deck was later removed with the model bench.
 
 Bank values cut in two by ngspice notes
    ngspice writes its notes on gmin stepping to stderr, and with both streams
@@ -367,15 +368,15 @@ Verification cost
 Trapezoidal integration moved the step
    On the slower host a whole-circuit sample took 19.7 s with gear
    integration and 14.6 s with trapezoidal (profile bench at typical, 20
-   samples of the first calibration trial). On the transistor step at trim
-   code 16 the trapezoidal run drifted below the gear run by about 35 µV a
-   sample and ended 0.8 mV (1 LSB) low after 20 samples, and the cutoff
-   read from 28 samples moved by 0.15%, against the 0.1% that a cheaper
-   setting must keep. The whole-circuit benches keep gear. The DNL bench
-   moved by at most 0.03 LSB (0.142, 0.305 and 0.161 LSB against 0.145,
-   0.277 and 0.160 LSB at the three corners, extracted core alone), within
-   the 0.1 LSB that a setting must keep, and runs trapezoidal, a fifth
-   faster.
+   samples of the first calibration trial), with 1,317 Newton iterations a
+   sample in place of 1,660. On the transistor step at trim code 16 the
+   trapezoidal run drifted below the gear run by about 35 µV a sample and
+   ended 0.8 mV (1 LSB) low after 20 samples, and the cutoff read from 28
+   samples moved by 0.15%, against the 0.1% that a cheaper setting must
+   keep. The whole-circuit benches keep gear. The DNL bench moved by at most
+   0.03 LSB (0.142, 0.305 and 0.161 LSB against 0.145, 0.277 and 0.160 LSB
+   at the three corners, extracted core alone), within the 0.1 LSB that a
+   setting must keep, and runs trapezoidal, a fifth faster.
 
 Larger time steps saved nothing
    A largest step of 1 ns or 2 ns in place of 0.5 ns left the Newton
@@ -402,8 +403,9 @@ A 48-sample step read 0.3% low
    to 0.16% below the 96-sample figures of the earlier build (244.4, 241.5
    and 244.2 kHz). The tail is now fitted to the second half of the record,
    which its slowest settling sets, and 72 samples read the model's steps
-   within 0.04% and the calibrated steps within 0.09% of the 96-sample read.
-   The step benches record 72 samples after the step.
+   within 0.04% and the calibrated steps within 0.09% of the 96-sample read,
+   with the attenuation of the model bench's transistor steps 0.05 to
+   0.09 dB lower. The step benches record 72 samples after the step.
 
 Calibrated model record one share late
    With the fitted-tail read, the calibrated model read 247.1 kHz against
@@ -414,6 +416,20 @@ Calibrated model record one share late
    The bench now reads done 1 ns after the edge, the record starts at the
    reset level, and the model's cal_samples is 130, as on the transistors,
    in place of 131.
+
+Cost of a whole-circuit sample unchanged
+   The step circuit with its references applied after vdd cost what the
+   earlier one did a sample. On the profile bench (20 samples of the first
+   calibration trial at each corner, schematic blocks, extracted core, gear,
+   largest step 0.5 ns) both took 321 to 324 time points, 1,638 to 1,774
+   Newton iterations, 69 to 80 rejected points and 24.9 to 26.9 CPU-s a
+   sample over the three corners, each within 1% of the other, with seven
+   runs sharing the 8 cores. About 90% of the time is device evaluation of
+   the 1,130 PSP transistors of the circuit and the bench's drivers.
+   The same samples took 15.5 s each at typical with ngspice alone on
+   another day and 15.9 s with six runs side by side, so the speed of the
+   host on the day, not the load, set the 25 s. Only the number of samples
+   came down.
 
 CI over its budget, attempt 1
    The clean-clone CI of 519965b took 6,768 s and 669.9 CPU-minutes on the
@@ -503,10 +519,64 @@ CI over its budget, attempt 2
    block benches, block runs and faults came down from 269 to 107 minutes
    (DNL bench 127.9 to 40.6, the core's DNL runs and faults 45.9 to 13.9,
    calibration and sfdr 30.2 to 12.5), which is about 90 minutes at the
-   speed of this run. The whole-circuit samples of the step, whole and
-   model benches, about 315 of the 430 minutes, cost what they did: no
-   integration or step setting kept the figures, and a clock without
-   breakpoints stopped the transient. The item ci_time stays open in
-   ``signoff/pending``. To reach 200 CPU-minutes on this host, a
-   whole-circuit sample would have to cost about a third of what it does,
-   through fewer PSP devices or fewer Newton iterations a sample.
+   speed of this run, and the whole bench's holds around its full-scale
+   steps went from 12 to 8 samples (151 samples in place of 163). The
+   whole-circuit samples of the step, whole and model benches, about 315 of
+   the 430 minutes, cost what they did: no integration or step setting kept
+   the figures, and a clock without breakpoints stopped the transient. The
+   item ci_time stays open in ``signoff/pending``. To reach 200 CPU-minutes
+   on this host, a whole-circuit sample would have to cost about a third of
+   what it does, through fewer PSP devices or fewer Newton iterations a
+   sample.
+
+No cheaper tolerance kept the step
+   Against a reference run at reltol = 1e-4 with a largest step of 0.1 ns,
+   the landed setting (gear, reltol = 1e-3, largest step 0.5 ns) left out
+   0.32 mV off after 22 samples of the step, trapezoidal integration
+   1.11 mV and chgtol = 1e-13 1.01 mV. At the compare 1 mV is 0.19% of the
+   cutoff, more than the 0.1% that a cheaper setting must keep, so the
+   landed setting stays.
+
+Model compared on a transistor step of its own
+   The model bench ran a transistor step of its own at trim code 16 beside
+   the step bench's calibrated steps of the same circuit, 3 × 88
+   whole-circuit samples and 79.6 minutes of runs in the CI of ee17e38. The
+   step bench now makes the model's block runs of its corner while its
+   transient runs, calibrates the model with ennaf_cal and steps it at the
+   trim code of the transistor calibration. The model bench and its step
+   deck were removed.
+
+Whole-circuit benches driven through kit buffers
+   The whole bench drove its 37 code and logic lines and its two static
+   levels through sg13g2_buf_1 cells (156 PSP transistors), and the step
+   circuit its 11 logic lines and its code level (48), all evaluated at
+   every time point. Each line is now a bridge with the buffer's delays (an
+   XSPICE d_buffer of 65 ps rising and 70 ps falling, measured on
+   sg13g2_buf_1 into a gate at typical) through 1.7 kΩ, the buffer's rising
+   output resistance at tt, into the device pin. Each static level is 1.7 kΩ
+   to the driver supply or to ground. Both benches also take the lead-in of
+   the DNL bench: vdd in 50 ns, the references from 50 to 62.5 ns and the
+   clock at 75 ns, in place of 200 ns, 200 to 250 ns and 300 ns, with the
+   reset of ennaf_cal still released 85 ns after the first clock edge. The
+   step deck runs 8.26 µs in place of 8.64 µs (about 206 samples, the last
+   read at 8.247 µs), and the whole bench about 5.6 samples fewer as well.
+   Run at typical with signoff sim (extracted core, schematic blocks), the
+   whole bench gave a fit error of 1.2193 LSB and 91.313 µW against 1.2074
+   LSB and 91.321 µW from the old deck run beside it, with the same peaks of
+   bus and bridge node, in 40.8 minutes against 46.5. The step bench, run
+   with the 8.415 µs transient before the tail was cut, gave 244.207 kHz,
+   42.612 dB and 0.621 LSB at trim code 19, against 244.21 kHz, 42.61 dB and
+   0.62 LSB at the same code in the CI of ee17e38.
+
+CI over its budget, attempt 3
+   The clean-clone CI of @CI@ took @CI@ s and @CI@ CPU-minutes on 8 cores,
+   with SIGNOFF @CI@ on both configurations, against the 70 minutes and
+   about 340 CPU-minutes set for this attempt on the fastest host. The step
+   runs took @CI@ minutes and the whole bench @CI@. The 30-minute aim and
+   the 200 CPU-minutes stay out of reach, because the step run at slow_cold
+   must calibrate before it records its step: about 206 whole-circuit
+   samples, 52 minutes alone on the fastest host and about 62 with eight
+   runs side by side. That run is the floor of the wall time, and no
+   cheaper setting kept its accuracy. A machine with 2 cores needs at least
+   170 minutes for the 340 CPU-minutes. The item ci_time stays open in
+   ``signoff/pending``.

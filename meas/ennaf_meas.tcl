@@ -599,6 +599,41 @@ proc ennaf::step_reads {table {records {}}} {
     return $result
 }
 
+# figures of the step bench's table: sample clocks from the release of reset to done, then the
+# step after done read for cutoff, attenuation and fit error, and the trim code at its last read
+proc ennaf::calibrated_step {table {records {}}} {
+    set times [ennaf::column $table time]
+    set reset_release [lindex [ennaf::rising_edges $times [ennaf::column $table rst_source]] 0]
+    set done [lindex [ennaf::rising_edges $times [ennaf::column $table done_d]] 0]
+    if {$reset_release eq {} || $done eq {}} {
+        ennaf::fail "reset release or done not found"
+    }
+    set clocks 0
+    foreach edge [ennaf::rising_edges $times [ennaf::column $table sample]] {
+        if {$edge > $reset_release && $edge <= $done} {
+            incr clocks
+        }
+    }
+
+    set result [ennaf::step_reads $table $records]
+    set step [dict get $result step]
+    set result [dict merge $result [ennaf::extended_step_figures $step [dict get $result rate]]]
+    set count [expr {[llength $step] - 1}]
+    set fit [ennaf::fit_three_pole [concat 0 [lrepeat $count 1023]] $step 0]
+    dict set result error_lsb [dict get $fit error_lsb]
+    dict set result pole [dict get $fit pole]
+    dict set result cal_samples $clocks
+    return $result
+}
+
+# the model's cutoff less the transistors' in percent of theirs, each step read alike
+proc ennaf::model_agreement {transistor transistor_rate model model_rate} {
+    set transistor_hz [dict get [ennaf::extended_step_figures $transistor $transistor_rate] cutoff_hz]
+    set model_hz [dict get [ennaf::extended_step_figures $model $model_rate] cutoff_hz]
+    dict create transistor_khz [expr {$transistor_hz / 1e3}] model_khz [expr {$model_hz / 1e3}] \
+        error_pct [expr {100.0 * ($model_hz - $transistor_hz) / $transistor_hz}]
+}
+
 # bus level of each code, read 26 ns after the edge that set it
 # A code set on a rising edge of sample is converted in the next phase 1, 8 ns later, and held
 # until the one after.

@@ -1,7 +1,7 @@
 `timescale 1ns / 1ps
 module ennaf_model_bench;
 
-  // plain:      trim code 16 at Ci/Cs of +ratio= (8), the reset released on a full-scale code
+  // plain:      trim code +trim= (16) at Ci/Cs of +ratio= (8), the reset released on a full-scale code
   // +calibrate: ennaf_cal at Ci/Cs = 8, then the step after done
   // +tone:      trim code 16, a full-swing sine on bin +bin= of +samples=
   typedef enum {STEP, CALIBRATE, TONE} mode_t;
@@ -11,6 +11,7 @@ module ennaf_model_bench;
   int settle = 512;
   int bin = 10;
   int ratio = 8;
+  int step_trim = 16;
 
   logic       sample = 1'b0;
   logic       rst_n = 1'b0;
@@ -34,7 +35,7 @@ module ennaf_model_bench;
     .compare(compare_cal), .done, .range, .ratio8(ratio8_cal), .ratio16(ratio16_cal)
   );
 
-  assign trim    = calibrating ? trim_cal    : 5'd16;
+  assign trim    = calibrating ? trim_cal    : step_trim[4:0];
   assign cal     = calibrating ? cal_cal     : 1'b0;
   assign calhigh = calibrating ? calhigh_cal : 1'b0;
   assign cireset = calibrating ? cireset_cal : bench_cireset;
@@ -64,6 +65,8 @@ module ennaf_model_bench;
     void'($value$plusargs("settle=%d", settle));
     void'($value$plusargs("bin=%d", bin));
     void'($value$plusargs("ratio=%d", ratio));
+    void'($value$plusargs("trim=%d", step_trim));
+    if (step_trim < 0 || step_trim > 31) $fatal(1, "trim code %0d is outside 0 to 31", step_trim);
     calibrating = (mode == CALIBRATE);
     handle = $fopen(record_path, "w");
     if (handle == 0) $fatal(1, "cannot write %s", record_path);

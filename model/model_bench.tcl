@@ -1,5 +1,6 @@
 # real-number model against the blocks at one corner
-#   model        block runs, the model's step at trim code 16 against the transistors'
+#   step         the whole circuit calibrated by ennaf_cal and stepped, block runs, and the model
+#                calibrated and stepped at the transistors' trim code
 #   calibration  block runs, then the model calibrated by ennaf_cal
 #   sfdr         block runs with unit weights drawn from the MIM mismatch, a 30.5 kHz tone
 #   recorded     the model alone with the committed typical parameters
@@ -17,16 +18,14 @@ set spice_errors {^\s*(Error|ERROR|Fatal|FATAL)\b|error:|simulation\(s\) aborted
 
 # A bench deck with the corner's header and cells put in after its title line, and any control
 # lines given in a control section ahead of the deck's own.
-proc spice {name {controls {}}} {
-    global root folder env spice_errors
+proc write_deck {name controls} {
+    global root folder env
     foreach variable {SIGNOFF_HEADER SIGNOFF_NETLIST} {
         if {![info exists env($variable)]} {
             ennaf::fail "$variable is not set: block runs need the corner's models and cells"
         }
     }
-    set channel [open [file join $root benches $name.sp] r]
-    set lines [split [read $channel] \n]
-    close $channel
+    set lines [bench_lines [file join $root benches $name.sp]]
     set deck [file join $folder $name.sp]
     set channel [open $deck w]
     puts $channel [lindex $lines 0]
@@ -35,17 +34,50 @@ proc spice {name {controls {}}} {
     if {[llength $controls]} {
         puts $channel [join [list .control {*}$controls .endc] \n]
     }
-    puts $channel [string map [list \$ROOT $root] [join [lrange $lines 1 end] \n]]
+    puts $channel [join [lrange $lines 1 end] \n]
     close $channel
+    return $deck
+}
 
-    # notes on stderr would otherwise land in the middle of a printed number
-    set log [file join $folder $name.log]
-    set messages [file join $folder $name.err]
-    # in the run folder, where the deck writes its tables
+# The lines of a bench file with ROOT put in and the bench files it includes put in place, because
+# ngspice expands ROOT in an include path but not in the Icarus shim's arguments.
+proc bench_lines {path} {
+    global root
+    set channel [open $path r]
+    set text [string map [list \$ROOT $root] [read $channel]]
+    close $channel
+    set lines {}
+    foreach line [split $text \n] {
+        if {[regexp {^\.include\s+(\S+)\s*$} $line -> included]
+                && [file dirname [file normalize $included]] eq [file join $root benches]} {
+            lappend lines {*}[bench_lines $included]
+        } else {
+            lappend lines $line
+        }
+    }
+    return $lines
+}
+
+# ngspice on a bench deck in the run folder, where the deck writes its tables, left running; the
+# notes on stderr go to a file of their own, because they would land in the middle of a number
+proc spice_start {name {controls {}}} {
+    global folder
+    set deck [write_deck $name $controls]
     set here [pwd]
     cd $folder
-    set status [catch {exec stdbuf -oL ngspice -b $deck > $log 2> $messages} message]
+    set command {exec stdbuf -oL ngspice -b "$0" > "$1" 2> "$2"}
+    set pipe [open [list | sh -c $command $deck $name.log $name.err] r]
     cd $here
+    return [list $name $pipe]
+}
+
+# waits for the run and fails on any line that makes it worthless
+proc spice_finish {run} {
+    global folder spice_errors
+    lassign $run name pipe
+    set status [catch {close $pipe} message]
+    set log [file join $folder $name.log]
+    set messages [file join $folder $name.err]
     foreach path [list $log $messages] {
         set channel [open $path r]
         set content [read $channel]
@@ -63,6 +95,15 @@ proc spice {name {controls {}}} {
         ennaf::fail "$name: ngspice exited with an error: $message; see $log"
     }
     return $text
+}
+
+proc spice_stop {run} {
+    catch {exec kill {*}[pid [lindex $run 1]]}
+    catch {close [lindex $run 1]}
+}
+
+proc spice {name {controls {}}} {
+    spice_finish [spice_start $name $controls]
 }
 
 # every name = number line of a log whose name matches the pattern
@@ -225,17 +266,77 @@ proc read_record {path count} {
     return $record
 }
 
-# out after each share into ci3, read 2 ns into the following phase 1, from the release of cireset
-proc transistor_step {path} {
-    global records
-    set table [ennaf::read_table $path]
-    set release [lindex [ennaf::rising_edges [ennaf::column $table time] \
-        [lmap value [ennaf::column $table cireset] {expr {-$value}}]] 0]
-    if {$release eq {}} {
-        ennaf::fail "cireset was never released in the transistor step"
+# the model's step from the release of a reset on a full-scale code at a trim code, Ci/Cs = 8
+proc model_step {include trim} {
+    global folder records
+    set path [file join $folder model_record.txt]
+    file delete $path
+    model_run $include [list +record=$path +samples=$records +trim=$trim]
+    read_record $path [expr {$records + 1}]
+}
+
+# ennaf_cal on the model at Ci/Cs = 8, and the step after done
+proc model_calibration {include} {
+    global folder records
+    set path [file join $folder calibrated_record.txt]
+    file delete $path
+    set output [model_run $include [list +calibrate +record=$path +samples=$records]]
+    set logic [figures $output {^(cal_samples|trim_code|range)$}]
+    require $logic {cal_samples trim_code range} "the calibrated model"
+    dict set logic record [read_record $path [expr {$records + 1}]]
+    return $logic
+}
+
+# parameters of the model from the block runs of this corner, written to the run folder
+proc corner_model {mode} {
+    global env folder
+    set parameters [block_runs]
+    foreach name {vrefh vrefl vmid} {
+        set variable SIGNOFF_[string toupper $name]
+        if {![info exists env($variable)]} {
+            ennaf::fail "$variable is not set"
+        }
+        dict set parameters $name $env($variable)
     }
-    set reads [ennaf::reads_after $table $release $records]
-    return [list [dict get $reads step] [dict get $reads rate]]
+    set weights [expr {$mode eq "sfdr" ? [mismatch_weights 1] : [dict create]}]
+    set corner [expr {[info exists env(SIGNOFF_CORNER)] ? $env(SIGNOFF_CORNER) : "typical"}]
+    write_parameters $parameters $weights [file join $folder ennaf_params.svh] $corner
+    return $folder
+}
+
+# The step bench. The whole circuit runs while the block runs and the model's calibration take
+# their turn, then the model steps at the trim code that the transistors found.
+proc step_bench {} {
+    global folder rate
+    set run [spice_start step]
+    if {[catch {
+        set include [corner_model step]
+        set calibrated [model_calibration $include]
+    } message options]} {
+        spice_stop $run
+        return -options $options $message
+    }
+    spice_finish $run
+
+    set transistor [ennaf::calibrated_step [ennaf::read_table [file join $folder step.txt]]]
+    set trim [dict get $transistor trim]
+    set agreement [ennaf::model_agreement [dict get $transistor step] [dict get $transistor rate] \
+        [model_step $include $trim] $rate]
+    set model_trim [dict get $calibrated trim_code]
+
+    puts [format "cal_samples = %d" [dict get $transistor cal_samples]]
+    puts [format "cutoff_khz = %.3f" [expr {[dict get $transistor cutoff_hz] / 1e3}]]
+    puts [format "atten_db = %.3f" [dict get $transistor atten_db]]
+    puts [format "error_lsb = %.4f" [dict get $transistor error_lsb]]
+    puts [format "trim_code = %d" $trim]
+    puts [format "pole = %.5f" [dict get $transistor pole]]
+    puts [format "sample_rate_mhz = %.4f" [expr {[dict get $transistor rate] / 1e6}]]
+    puts [format "model_cutoff_khz = %.3f" [dict get $agreement model_khz]]
+    puts [format "model_cutoff_error_pct = %.3f" [dict get $agreement error_pct]]
+    puts [format "model_trim_code = %d" $model_trim]
+    puts [format "trim_code_gap = %d" [expr {abs($model_trim - $trim)}]]
+    puts [format "model_calibrated_cutoff_khz = %.3f" \
+        [expr {[dict get [ennaf::extended_step_figures [dict get $calibrated record] $rate] cutoff_hz] / 1e3}]]
 }
 
 # run
@@ -243,8 +344,8 @@ proc transistor_step {path} {
 proc main {argv} {
     global root env folder records rate
     set mode [lindex $argv 0]
-    if {$mode ni {model calibration sfdr recorded}} {
-        ennaf::fail "usage: model_bench.tcl model|calibration|sfdr|recorded \[folder\]"
+    if {$mode ni {step calibration sfdr recorded}} {
+        ennaf::fail "usage: model_bench.tcl step|calibration|sfdr|recorded \[folder\]"
     }
     if {[info exists env(SIGNOFF_DIR)]} {
         set folder $env(SIGNOFF_DIR)
@@ -255,62 +356,38 @@ proc main {argv} {
     }
     file mkdir $folder
 
-    set corner [expr {[info exists env(SIGNOFF_CORNER)] ? $env(SIGNOFF_CORNER) : "typical"}]
-    if {$mode eq "recorded"} {
-        set include [file join $root model typical]
-    } else {
-        set parameters [block_runs]
-        foreach name {vrefh vrefl vmid} {
-            set variable SIGNOFF_[string toupper $name]
-            if {![info exists env($variable)]} {
-                ennaf::fail "$variable is not set"
+    switch $mode {
+        step {
+            step_bench
+        }
+        recorded {
+            set include [file join $root model typical]
+            set model [ennaf::extended_step_figures [model_step $include 16] $rate]
+            puts [format "model_cutoff_khz = %.3f" [expr {[dict get $model cutoff_hz] / 1e3}]]
+            calibration_figures [model_calibration $include]
+        }
+        calibration {
+            calibration_figures [model_calibration [corner_model calibration]]
+        }
+        sfdr {
+            set include [corner_model sfdr]
+            set path [file join $folder sfdr_record.txt]
+            model_run $include [list +tone +record=$path +samples=8192 +bin=10 +settle=512]
+            if {[catch {exec tclsh [file join $root meas sfdr.tcl] $path 2>@1} output]} {
+                ennaf::fail "the spectrum failed: $output"
             }
-            dict set parameters $name $env($variable)
-        }
-        set weights [expr {$mode eq "sfdr" ? [mismatch_weights 1] : [dict create]}]
-        set include $folder
-        write_parameters $parameters $weights [file join $folder ennaf_params.svh] $corner
-    }
-
-    if {$mode in {model recorded}} {
-        set path [file join $folder model_record.txt]
-        model_run $include [list +record=$path +samples=$records]
-        set model [ennaf::extended_step_figures [read_record $path [expr {$records + 1}]] $rate]
-        set model_khz [expr {[dict get $model cutoff_hz] / 1e3}]
-        puts [format "model_cutoff_khz = %.3f" $model_khz]
-    }
-
-    if {$mode eq "model"} {
-        spice model_step
-        lassign [transistor_step [file join $folder model_step.txt]] step transistor_rate
-        set transistor [ennaf::extended_step_figures $step $transistor_rate]
-        set transistor_khz [expr {[dict get $transistor cutoff_hz] / 1e3}]
-        puts [format "transistor_cutoff_khz = %.3f" $transistor_khz]
-        set error [expr {100.0 * ($model_khz - $transistor_khz) / $transistor_khz}]
-        puts [format "cutoff_error_pct = %.3f" [expr {abs($error)}]]
-        puts [format "cutoff_error_signed_pct = %.3f" $error]
-    }
-
-    if {$mode in {calibration recorded}} {
-        set path [file join $folder calibrated_record.txt]
-        set output [model_run $include [list +calibrate +record=$path +samples=$records]]
-        set logic [figures $output {^(cal_samples|trim_code|range)$}]
-        require $logic {cal_samples trim_code range} "the calibrated model"
-        set calibrated [ennaf::extended_step_figures [read_record $path [expr {$records + 1}]] $rate]
-        puts [format "cutoff_khz = %.3f" [expr {[dict get $calibrated cutoff_hz] / 1e3}]]
-        puts [format "atten_db = %.3f" [dict get $calibrated atten_db]]
-        dict for {name value} $logic {
-            puts "$name = $value"
+            puts $output
         }
     }
+}
 
-    if {$mode eq "sfdr"} {
-        set path [file join $folder sfdr_record.txt]
-        model_run $include [list +tone +record=$path +samples=8192 +bin=10 +settle=512]
-        if {[catch {exec tclsh [file join $root meas sfdr.tcl] $path 2>@1} output]} {
-            ennaf::fail "the spectrum failed: $output"
-        }
-        puts $output
+proc calibration_figures {calibrated} {
+    global rate
+    set figures [ennaf::extended_step_figures [dict get $calibrated record] $rate]
+    puts [format "cutoff_khz = %.3f" [expr {[dict get $figures cutoff_hz] / 1e3}]]
+    puts [format "atten_db = %.3f" [dict get $figures atten_db]]
+    foreach name {cal_samples trim_code range} {
+        puts "$name = [dict get $calibrated $name]"
     }
 }
 

@@ -7,25 +7,18 @@ set folder [file join $root build tests model]
 file mkdir $folder
 set bench_records $records
 
-proc step_of {parameters} {
-    global folder records
-    set path [file join $folder record.txt]
-    file delete $path
-    model_run $parameters [list +record=$path +samples=$records]
-    read_record $path [expr {$records + 1}]
+# three equal poles from the reset level of 0.2 V to full scale, the first read before any share
+proc pole_step {pole count} {
+    concat 0.2 [lmap value [ennaf::three_pole $pole [lrepeat $count 1.0]] {expr {0.2 + 0.8 * $value}}]
 }
 
-# three equal poles at a = 8/9 from the reset level to full scale, the first read before any share
-set record [step_of [file join $cases model_ideal]]
-set pole [expr {8.0 / 9.0}]
-set worst 0.0
-lassign {0.2 0.2 0.2} v1 v2 v3
-foreach value $record {
-    set worst [expr {max($worst, abs($value - $v3))}]
-    set v1 [expr {$pole * $v1 + (1 - $pole) * 1.0}]
-    set v2 [expr {$pole * $v2 + (1 - $pole) * $v1}]
-    set v3 [expr {$pole * $v3 + (1 - $pole) * $v2}]
+proc largest_difference {first second} {
+    tcl::mathfunc::max {*}[lmap a $first b $second {expr {abs($a - $b)}}]
 }
+
+# a = 8/9 with the ideal parameters
+set record [model_step [file join $cases model_ideal] 16]
+set worst [largest_difference $record [pole_step [expr {8.0 / 9.0}] $records]]
 check model_ideal_step {$worst < 1e-6}
 check model_ideal_start {abs([lindex $record 0] - 0.2) < 1e-9}
 set figures [ennaf::extended_step_figures $record 25e6]
@@ -41,25 +34,67 @@ check model_calibrated_start {abs([lindex $record 0] - 0.2) < 1e-9 && [lindex $r
 
 # 1 fC a share settles each stage q/Cs above the one before it: 3 mV at the output
 set records 400
-set record [step_of [file join $cases model_charge]]
+set record [model_step [file join $cases model_charge] 16]
 check model_charge_settles {abs([lindex $record end] - 1.003) < 20e-6}
 
-# transistor record: sample crossing half way down at 19 ns + 40 ns k, reset released near 100 ns,
-# out 1 V/us, so the reads are 2 ns after each fall from 139 ns on
-set records 96
-lassign [transistor_step [file join $cases model_step_table.txt]] step step_rate
-check transistor_first_read {abs([lindex $step 0] - 0.141) < 1e-6}
-check transistor_last_read {abs([lindex $step end] - 3.981) < 1e-6}
-check transistor_reads {[llength $step] == 97}
-check transistor_rate {abs($step_rate - 25e6) < 1}
-set records 200
-fails transistor_short_record {transistor_step [file join $cases model_step_table.txt]}
+# the model's step at a trim code other than 16: Ci/Cs = 8.24 at code 20
 set records $bench_records
-lassign [transistor_step [file join $cases model_step_table.txt]] step step_rate
-check transistor_bench_reads {[llength $step] == $bench_records + 1}
-check transistor_bench_last_read {abs([lindex $step end] - (0.141 + 0.04 * $bench_records)) < 1e-6}
-fails transistor_missing_table {transistor_step [file join $cases no_such_table.txt]}
-fails transistor_garbled_table {transistor_step [file join $cases garbled_table.txt]}
+set record [model_step [file join $cases model_trim] 20]
+set worst [largest_difference $record [pole_step [expr {8.24 / 9.24}] $records]]
+check model_step_trim {$worst < 1e-6 && [llength $record] == $records + 1}
+fails model_step_missing_table {model_step [file join $cases no_such_model] 16}
+fails model_step_garbled_table {model_step [file join $cases model_garbled] 16}
+fails model_step_trim_range {model_step [file join $cases model_ideal] 32}
+
+# model against transistors: three-pole steps from 0.2 to 1.0 V at poles whose cutoffs are
+# known, the transistor step at a = 8/9 (239.10 kHz)
+proc ideal_cutoff {pole rate} {
+    set cosine [expr {(1.0 + $pole * $pole - (1.0 - $pole) ** 2 * 2.0 ** (1.0 / 3.0)) / (2.0 * $pole)}]
+    expr {acos($cosine) / (2.0 * acos(-1.0)) * $rate}
+}
+
+proc pole_for {cutoff rate} {
+    set low 0.5
+    set high 0.999
+    for {set i 0} {$i < 60} {incr i} {
+        set middle [expr {($low + $high) / 2.0}]
+        if {[ideal_cutoff $middle $rate] > $cutoff} {
+            set low $middle
+        } else {
+            set high $middle
+        }
+    }
+    expr {($low + $high) / 2.0}
+}
+
+set transistor [pole_step [expr {8.0 / 9.0}] $records]
+set transistor_khz [expr {[ideal_cutoff [expr {8.0 / 9.0}] 25e6] / 1e3}]
+foreach {name factor} {high 1.04 low 0.96 near 1.01} {
+    set model [pole_step [pole_for [expr {$factor * $transistor_khz * 1e3}] 25e6] $records]
+    set agreement [ennaf::model_agreement $transistor 25e6 $model 25e6]
+    set expected [expr {100.0 * ($factor - 1.0)}]
+    check "model_agreement_$name" {abs([dict get $agreement error_pct] - $expected) < 0.05}
+    check "model_agreement_${name}_transistor" {abs([dict get $agreement transistor_khz] - $transistor_khz) < 0.05}
+}
+foreach {name factor} {high 1.04 low 0.96} {
+    set model [pole_step [pole_for [expr {$factor * $transistor_khz * 1e3}] 25e6] $records]
+    check "model_agreement_${name}_outside" {abs([dict get [ennaf::model_agreement $transistor 25e6 $model 25e6] error_pct]) > 3.0}
+    # swapped, the signs turn and the sizes stay near 4%
+    set swapped [dict get [ennaf::model_agreement $model 25e6 $transistor 25e6] error_pct]
+    check "model_agreement_${name}_swapped" {$swapped * ($factor - 1.0) < 0 && abs(abs($swapped) - 4.0) < 0.2}
+}
+
+# the model itself at trim code 16 against a transistor step 4% slower: the model reads 4% high
+set slow [pole_step [pole_for [expr {$transistor_khz * 1e3 / 1.04}] 25e6] $records]
+set agreement [ennaf::model_agreement $slow 25e6 [model_step [file join $cases model_ideal] 16] 25e6]
+check model_agreement_model_high {abs([dict get $agreement error_pct] - 4.0) < 0.05}
+# a transistor record read at half the sample rate halves its cutoff
+set agreement [ennaf::model_agreement $transistor 12.5e6 $transistor 25e6]
+check model_agreement_rate {abs([dict get $agreement error_pct] - 100.0) < 0.1}
+fails model_agreement_garbled {ennaf::model_agreement $transistor 25e6 [lreplace $transistor 30 30 0.6x] 25e6}
+fails model_agreement_short {ennaf::model_agreement $transistor 25e6 [lrange $transistor 0 10] 25e6}
+fails model_agreement_missing_record {read_record [file join $cases no_such_record.txt] [expr {$records + 1}]}
+fails model_agreement_record_length {read_record [file join $cases record_garbled.txt] [expr {$records + 1}]}
 
 # name = number lines; anything else under a wanted name fails
 set values [figures "cs_f = 1.07e-12\nnoise = 3\nq1_0p2_fc = -0.5" {^(cs_f|q1_0p2_fc)$}]

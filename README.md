@@ -17,8 +17,8 @@ III).
 Ennaf has no feedback amplifier and no self-biased block, so it has no loop
 stability or bias start-up to show. The phase generator is a Johnson counter
 without reset whose four states are all legal. Its start-up from a supply ramp
-is shown by the whole and step benches, which ramp vdd from 0 V in 200 ns and
-start the 100 MHz clock at 300 ns.
+is shown by the whole and step benches, which ramp vdd from 0 V in 50 ns and
+start the 100 MHz clock at 75 ns.
 
 ## Block diagram
 
@@ -40,33 +40,36 @@ start the 100 MHz clock at 300 ns.
 ## Results
 
 Every figure below comes from the clean-clone run of `.ci/run` on commit
-ee17e38, which ran `signoff run` on both configurations side by side on 8
-cores in 4,262 s and 430.0 CPU-minutes. Both configurations gave SIGNOFF PASS,
-with every fault caught. ennaf_dac_core is simulated from its extracted layout
-(capacitance only) in both configurations, every other block from its
-schematic with estimated wire loads, and the model from block runs of the same
-netlists at each corner. The circuits and the step and model decks are those
-of the earlier CI run of 519965b, and their figures are the same as that run's
-read with the current step read. The whole bench, whose holds around its
-full-scale steps were cut from 12 to 8 samples since 519965b, gives the figures
-of its run alone on 682b18c. The DNL bench has changed
-since: its 30 samples are new mismatch draws (the worst was 0.328 LSB in
-519965b), and its drive lines no longer pass through kit buffers
-(see Verification cost).
+@CI@, which ran `signoff run` on both configurations side by side on 8 cores
+in @CI@ s and @CI@ CPU-minutes. Both configurations gave SIGNOFF @CI@, with
+@CI@ of the five faults caught. ennaf_dac_core is simulated from its
+extracted layout (capacitance only) in both configurations, every other block
+from its schematic with estimated wire loads, and the model from block runs of
+the same netlists at each corner.
+
+Since the CI run of ee17e38 only the whole-circuit benches have changed. The
+step bench now also builds the model from the block runs of its corner,
+calibrates it with ennaf_cal and steps it at the trim code that the
+transistors' calibration found. The step and whole benches drive every code
+and logic line through 1.7 kΩ with the delays of the sg13g2_buf_1 that it
+had, in place of the buffer, and take the short lead-in of the DNL bench,
+with vdd in 50 ns and the clock at 75 ns (design failures, section
+Verification cost). The decks of the other benches are those of ee17e38.
 
 | Figure | Limit | typical | slow_cold | fast_hot | Source |
 |---|---|---|---|---|---|
-| cutoff after calibration | 228 to 252 kHz | 244.21 kHz | 241.29 kHz | 244.05 kHz | step bench, extracted core |
-| trim code after calibration | | 19 | 20 | 20 | step bench, extracted core |
-| attenuation at 2.4 MHz | at least 38 dB | 42.61 dB | 43.05 dB | 42.47 dB | step bench, extracted core |
-| calibration time | at most 200 sample clocks | 130 | 130 | 130 | step bench with ennaf_cal, extracted core |
-| fit error of the step, 72 samples | at most 4 LSB | 0.62 LSB | 1.21 LSB | 0.39 LSB | step bench, extracted core |
-| fit error of ramp, steps and sine | at most 4 LSB | 1.21 LSB | | | whole bench, extracted core |
-| power with a full-swing sine | at most 300 µW | 91.3 µW | | | whole bench, extracted core |
+| cutoff after calibration | 228 to 252 kHz | @CI@ | @CI@ | @CI@ | step bench, extracted core |
+| trim code after calibration | | @CI@ | @CI@ | @CI@ | step bench, extracted core |
+| attenuation at 2.4 MHz | at least 38 dB | @CI@ | @CI@ | @CI@ | step bench, extracted core |
+| calibration time | at most 200 sample clocks | @CI@ | @CI@ | @CI@ | step bench with ennaf_cal, extracted core |
+| fit error of the step, 72 samples | at most 4 LSB | @CI@ | @CI@ | @CI@ | step bench, extracted core |
+| fit error of ramp, steps and sine | at most 4 LSB | @CI@ | | | whole bench, extracted core |
+| power with a full-swing sine | at most 300 µW | @CI@ | | | whole bench, extracted core |
 | DNL untrimmed, 30 mismatch samples | at most 0.75 LSB | 0.350 LSB, worst sample | | | dnl bench, extracted core |
 | DNL of the core alone, no mismatch | at most 0.75 LSB | 0.141 LSB | 0.312 LSB | 0.160 LSB | dnl bench, analog configuration, extracted core |
 | noise at 10 MHz, Ci/Cs = 4 | at most -152 dBc/Hz | -159.3 dBc/Hz | -160.5 dBc/Hz | -158.2 dBc/Hz | kT/C estimate from block capacitances, noise bench, extracted core |
-| model cutoff against transistors, trim code 16 | within 3% | -0.26% | -0.35% | -0.32% | model bench: model 248.68, 247.10 and 250.20 kHz against transistors 249.32, 247.96 and 251.01 kHz |
+| model cutoff against transistors, at the transistors' trim code | -3% to +3% | @CI@ | @CI@ | @CI@ | step bench: model from the block runs of the corner against the calibrated transistor step, extracted core |
+| trim codes of model and transistors, each calibrated (own row) | at most 3 codes apart | @CI@ | @CI@ | @CI@ | step bench, model and transistors each with ennaf_cal |
 | model cutoff after calibration (own row) | 228 to 252 kHz | 240.2 kHz | 238.7 kHz | 241.6 kHz | calibration bench, model with ennaf_cal, trim code 21 at each corner |
 | SFDR to 12.5 MHz, 30.5 kHz tone (stretch) | at least 60 dBc | 72.8 dBc | 59.1 dBc | 64.9 dBc | sfdr bench, model with MIM mismatch; the largest spur is the second harmonic |
 | logic bench failures | 0 | 0 of 1,225 checks | | | logic bench, Icarus |
@@ -76,15 +79,30 @@ since: its 30 samples are new mismatch draws (the worst was 0.328 LSB in
 | bank leakage at 1.0 V (own row) | at most 20 nA | 4.3 nA | 3.9 nA | 11.2 nA | share bench, schematic |
 | select-gate oxide, thin devices (own row) | at most 1.65 V | 1.47 V | 1.38 V | 1.55 V | share bench, schematic |
 | comparator offset, 30 mismatch samples (own row) | within ±6 mV, mean ± 3 sigma | -5.13 to +5.42 mV | | | comparator bench, schematic |
-| peak of bus and bridge node | vrefh + 0.1 V (plan) | 1.026 / 1.029 V | | | whole bench, extracted core |
+| peak of bus and bridge node | vrefh + 0.1 V (plan) | @CI@ / @CI@ V | | | whole bench, extracted core |
 | DRC, LVS of ennaf_dac_core | zero errors, match | clean; netgen: circuits match uniquely | | | analog configuration, 25,884 µm² |
+
+The model is compared with the transistors in the step bench of each corner.
+Both steps are read by the same measurement at the same trim code, and the
+model's cutoff is given less the transistors' in percent of theirs. The model
+is also calibrated by ennaf_cal in that run, and its trim code must land
+within 3 codes of the transistors'. That row sees the model's compare path,
+which the cutoff row cannot: a model that strobes one share early lands about
+6.5 codes away while its filter still agrees with the transistors'.
+
+The whole bench runs at typical alone, at Ci/Cs = 8 and trim code 16 without
+calibration, with a ramp of 32 samples that crosses every MSB segment, three
+full-scale steps with holds of 8 samples, and an 80-sample sine. Its holds let
+out move by at most about 40 mV at each full-scale code step (5% of the step),
+and its 312 kHz sine spans 0.42 to 0.89 V, so the settled full-scale response
+at typical comes from the step bench.
 
 The DNL figures come from trapezoidal integration, which moved the core's
 DNL at slow_cold from 0.277 to 0.305 LSB, and from drive lines driven through
 the output resistance of a kit buffer, which moved it to 0.312 LSB. The other
 benches keep gear.
 
-The faults are all caught in that run. The drive lines of LSB weights 8 and 16
+Each fault is aimed at one row. The drive lines of LSB weights 8 and 16
 exchanged in the core's schematic and layout script give 16.0 to 16.2 LSB on
 core_dnl, and driver slots drawn 1.4 µm apart fail DRC. The second 4 Cs
 segment of every bank drawn 38.4 µm square in place of 48.4 µm takes the
@@ -99,114 +117,41 @@ they were not run again here. The datasheet is doc/datasheet.rst.
 
 CI is budgeted in CPU minutes, because machines of this kind differ in speed
 by 1.6 times and a later one may have only 2 cores. `.ci/run` prints its wall
-time and the CPU minutes of everything it ran (bash's `times`). The budget is
-200 CPU-minutes, at most 30 minutes on 8 cores and no run over 30 minutes,
-with each bench's time-out at twice its run. CI does not meet it yet. The
-item ci_time stays in `signoff/pending` with the figures of the run above,
-after two recorded attempts (doc/failures.rst).
+time and the CPU minutes of everything it ran (bash's `times`). The budget of
+the project is 200 CPU-minutes, 30 minutes on 8 cores and no run over
+30 minutes, which CI does not meet (item ci_time in `signoff/pending`). The third attempt aims at 70 minutes
+of wall time on 8 cores on the fastest host and about 340 CPU-minutes, with
+each bench's time-out at twice its time on a host 1.64 times slower. What was
+tried and not kept is in the design failures (section Verification cost).
 
-The cost sits in whole-circuit samples. A sample of the step bench's circuit
-(1,130 PSP transistors with the bench's drivers) takes about 320 accepted time
-points and 1,640 to 1,770 Newton iterations, 90% of its time in device
-evaluation. `make profile` times 20 samples of the first calibration trial at
-each corner. The figures below come from the profile bench (schematic blocks,
-extracted core) with the step circuit of d14ccd2 (references applied with
-vdd) and of 2779566, whose whole-circuit decks are those of the current
-commit, both with the landed settings (gear
-integration, largest step 0.5 ns). The six
-runs ran side by side with one more, seven runs sharing the 8 cores, so their
-seconds compare with each other but read above a quiet machine's.
+The table gives each bench of the CI run of @CI@, with up to eight runs
+sharing the 8 cores.
 
-| Corner | Time points | Newton iterations | Rejected points | CPU s a sample |
+| Bench | Runs | Whole-circuit samples | CPU minutes | Longest run (minutes) |
 |---|---|---|---|---|
-| typical | 323.6 / 323.4 | 1,660 / 1,660 | 69 / 70 | 25.3 / 25.1 |
-| slow_cold | 321.4 / 320.7 | 1,771 / 1,774 | 79 / 80 | 26.9 / 26.7 |
-| fast_hot | 320.9 / 320.9 | 1,638 / 1,638 | 71 / 71 | 24.9 / 24.9 |
+| step, with the model's block runs | 3 corners | 3 × about 206 | @CI@ | @CI@ |
+| whole | typical | about 146 | @CI@ | @CI@ |
+| dnl | 30 mismatch samples | none | @CI@ | @CI@ |
+| dnl on the extracted core | 3 corners | none | @CI@ | @CI@ |
+| share | 3 corners | none | @CI@ | @CI@ |
+| comparator | 30 mismatch samples | none | @CI@ | @CI@ |
+| calibration | 3 corners | none | @CI@ | @CI@ |
+| sfdr | 3 corners | none | @CI@ | @CI@ |
+| noise | 3 corners | none | @CI@ | @CI@ |
+| logic and flow | once each | none | @CI@ | @CI@ |
+| faults of ennaf | 3 | none | @CI@ | @CI@ |
+| faults of the core | 2 | none | @CI@ | @CI@ |
 
-The pairs give before / after. The cost of a sample did not come down.
-Trapezoidal integration took 1,317 iterations a sample at typical against
-1,660 with gear, and 26% less time, but moved the transistor step at trim
-code 16 by up to 0.8 mV and its cutoff by 0.15%, against the 0.1% that a
-cheaper setting must keep. A largest step
-of 1 or 2 ns changed the iterations by under 3%, and a looser charge
-tolerance stopped the transient (doc/failures.rst). The DNL bench alone runs
-trapezoidal, which moves its figures by at most 0.03 LSB.
-
-The number of whole-circuit samples came down from about 1,265 to about 1,063.
-The step record ends 72 samples after done, where it ended 96 samples after
-done, and is continued past its end by the tail of the three-pole recursion
-fitted to its second half. The DTFT stays on the measured samples. On the
-transistor steps of the model bench at trim code 16, recorded for 96 samples
-in separate model bench runs, the new read gives the cutoff 0.027%, 0.032% and
-0.040% below the 96-sample read at typical, slow_cold and fast_hot, and the
-attenuation 0.08, 0.09 and 0.05 dB lower. On the calibrated steps of the CI
-run it reads 0.08%, 0.09% and 0.06% below the 96-sample figures of the
-earlier build (244.4, 241.5 and 244.2 kHz, given to 0.1 kHz), whose circuits
-and settings are the same. A 48-sample record, or a tail fitted to the whole
-record, read 0.07% to 0.3% low and was not kept (doc/failures.rst). The
-model's transistor step follows the same read. The whole pattern now has a
-ramp of 32 samples, which still crosses every MSB segment, holds of 8 samples
-around its three full-scale steps, and the same 80-sample sine.
-
-The same samples of the first calibration trial took 15.5 s each at typical
-with ngspice alone on this host on another day (the step deck of CI 519965b,
-run by hand), and 15.9 s with six such runs side by side, so the host's speed
-on the day, not the load of CI, set the 25 s above.
-
-Of the 323 time points of a sample at typical, about 60 are the 0.5 ns
-largest step in the quiet parts of the phases. Each 100 ps edge of the bench
-clock is two breakpoints, after each of which ngspice restarts at a tenth of
-the step, so every falling clock edge, which the Johnson counter ignores,
-takes about 18 points and every rising edge 40 to 56. A clock with the same
-edges and no breakpoints, and one with 1 ns falling edges, both stopped the
-transient with a time step too small in their first samples, and itl4,
-trtol and a smaller largest step left the cost as it was or raised it
-(doc/failures.rst).
-
-The second attempt cut the benches that do not hold the whole circuit. The
-DNL bench drives its code lines from the bridges through 1.7 kΩ, the output
-resistance of the sg13g2_buf_1 that each line had, with that buffer's delays,
-into the same rhigh, so its 424 transistors are now 268, and it starts
-after a 50 ns supply ramp. Run side by side with the old deck on the same
-mismatch draws at typical and in the analog configuration at slow_cold and
-fast_hot, its DNL moved by at most 0.007 LSB, for 1.6 to 2.6 times less CPU.
-The model's bank run reads all three banks from one s-parameter run a code
-and starts each operating point by direct iteration from nodesets, in place
-of 288 AC analyses each with gmin stepping, and gives the same 288 values at
-every corner in a sixth of the time. The comparator search strobes 10 ns into
-each of its runs and stops after its read, and the model's block run takes
-the offset alone, with the same offsets. The share bench and the model's
-charge run are unchanged, because every cheaper setting tried moved their
-select-gate charges by more than 0.01 fC.
-
-The table gives each bench of the CI run of ee17e38: its whole-circuit
-samples and the wall minutes of its single-threaded runs, with up to eight
-runs sharing the 8 cores (433.6 minutes added up here against the run's
-430.0 CPU-minutes). The last column gives the same bench in the CI run of
-519965b, on the same host on a slower day, which ran the unchanged step runs
-1.37 times slower.
-
-| Bench | Configuration | Runs | Whole-circuit samples | Minutes, all runs | Minutes, longest run | Minutes in 519965b |
-|---|---|---|---|---|---|---|
-| step, calibration and 72 samples | ennaf | 3 corners | 3 × 216 | 193.9 | 67.0 (slow_cold) | 265.8 |
-| whole, ramp, steps and sine | ennaf | typical | 151 | 49.8 | 49.8 | 71.2 (163 samples) |
-| model, block runs and the transistor step | ennaf | 3 corners | 3 × 88 | 79.6 | 27.9 (slow_cold) | 113.9 |
-| dnl, core with its drive lines and the select gates | ennaf | 30 samples | | 40.6 | 1.6 | 127.9 |
-| calibration, block runs and the model | ennaf | 3 corners | | 6.8 | 2.4 | 15.9 |
-| sfdr, block runs and 8,704 model samples | ennaf | 3 corners | | 5.7 | 2.0 | 14.3 |
-| noise, block capacitances | ennaf | 3 corners | | 1.0 | 0.4 | 1.1 |
-| share | ennaf | 3 corners | | 20.7 | 7.2 | 28.3 |
-| comparator offset | ennaf | 30 samples | | 13.2 | 0.5 | 20.3 |
-| logic bench and reset test, flow | ennaf | once each | | 2.4 | 2.3 | 3.4 |
-| faults of ennaf | ennaf | 3 | | 6.0 | 2.2 | 16.4 |
-| dnl on the extracted core | ennaf_dac_core | 3 corners | | 7.2 | 2.8 | 24.7 |
-| the two faults of the core | ennaf_dac_core | 2 | | 6.7 | 2.7 | 21.2 |
-
-The longest path of CI is the calibration floor of the slow_cold step run,
-67.0 minutes, and the faults of ennaf follow (228 s). The whole bench now
-starts once the 30 DNL samples, now 1.6 minutes each at the most, have
-their cores. Each whole-circuit bench's time-out is at least twice its run in
-the slower CI run (step 190, whole 145 and model 80 minutes).
+Most of the CPU time sits in the whole-circuit samples of the step and whole
+benches, about 760 in all. On the fastest host a sample takes about 15 s with
+ngspice alone and about 18 s with eight runs side by side. The step run at
+slow_cold sets the floor of the wall time, because its calibration must end
+before its step is recorded: its run of about 206 samples takes 52 minutes
+alone on that host and about 62 with eight runs side by side. No integration
+method or tolerance cheaper than the landed ones (gear, reltol 1e-3, largest
+step 0.5 ns) kept the step's accuracy, so the 30-minute aim and the
+200 CPU-minutes stay out of reach. A machine with 2 cores cannot run this CI
+within 120 minutes, since 340 CPU-minutes need at least 170 minutes there.
 
 ## Layout
 
