@@ -1,7 +1,7 @@
 * supply, references and clock of the whole-circuit benches
 * The references follow vdd, as the datasheet's power-up order asks: a reference above an
 * unpowered vdd would forward-bias the n-wells under the precharge switches and the comparator pair.
-* The lead-in is that of the dnl bench: vdd in 50 ns, the references 12.5 ns later.
+* vdd ramps in 50 ns and the references follow 12.5 ns later, as in the dnl bench.
 .param clock_start=75n
 vsupply supply 0 pwl(0 0 50n {vdd})
 rsupply supply vdd 1

@@ -554,8 +554,8 @@ Whole-circuit benches driven through kit buffers
    XSPICE d_buffer of 65 ps rising and 70 ps falling, measured on
    sg13g2_buf_1 into a gate at typical) through 1.7 kΩ, the buffer's rising
    output resistance at tt, into the device pin. Each static level is 1.7 kΩ
-   to the driver supply or to ground. Both benches also take the lead-in of
-   the DNL bench: vdd in 50 ns, the references from 50 to 62.5 ns and the
+   to the driver supply or to ground. Both benches also start as the DNL bench
+   does: vdd in 50 ns, the references from 50 to 62.5 ns and the
    clock at 75 ns, in place of 200 ns, 200 to 250 ns and 300 ns, with the
    reset of ennaf_cal still released 85 ns after the first clock edge. The
    step deck runs 8.26 µs in place of 8.64 µs (about 206 samples, the last

@@ -52,7 +52,7 @@ step bench now also builds the model from the block runs of its corner,
 calibrates it with ennaf_cal and steps it at the trim code that the
 transistors' calibration found. The step and whole benches drive every code
 and logic line through 1.7 kΩ with the delays of the sg13g2_buf_1 that it
-had, in place of the buffer, and take the short lead-in of the DNL bench,
+had, in place of the buffer, and start as the DNL bench does,
 with vdd in 50 ns and the clock at 75 ns (design failures, section
 Verification cost). The decks of the other benches are those of ee17e38.
 
