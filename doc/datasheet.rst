@@ -231,7 +231,7 @@ Electrical characteristics
 Every row is met at every corner of the specification: typical (tt, 1.2 V,
 27 C), slow_cold (ss, 1.14 V, -20 C, MIM and resistors wcs) and fast_hot (ff,
 1.26 V, 85 C, bcs). Every figure comes from the clean-clone CI run of commit
-@CI@, whose circuits are the ones described here. ennaf_dac_core is simulated
+f4f0dcd, whose circuits are the ones described here. ennaf_dac_core is simulated
 from its extracted layout (capacitance only) and every other block from its
 schematic with estimated wire loads. The model takes its parameters from
 block runs of the same netlists at each corner. The benches drive each code
@@ -250,43 +250,43 @@ sg13g2_buf_1, in place of the buffer itself.
      - Source
    * - cutoff after calibration, Ci/Cs = 8
      - 228 to 252 kHz
-     - @CI@
-     - @CI@
-     - @CI@
+     - 244.2 kHz
+     - 241.3 kHz
+     - 244.0 kHz
      - step bench
    * - trim code after calibration
      -
-     - @CI@
-     - @CI@
-     - @CI@
+     - 19
+     - 20
+     - 20
      - step bench
    * - attenuation at 2.4 MHz against 10 kHz
      - at least 38 dB
-     - @CI@
-     - @CI@
-     - @CI@
+     - 42.6 dB
+     - 43.0 dB
+     - 42.5 dB
      - step bench
    * - calibration time
      - at most 200 sample clocks
-     - @CI@
-     - @CI@
-     - @CI@
+     - 130
+     - 130
+     - 130
      - step bench with ennaf_cal
    * - step against the fitted three-pole recursion, 72 samples
      - at most 4 LSB
-     - @CI@
-     - @CI@
-     - @CI@
+     - 0.62 LSB
+     - 1.21 LSB
+     - 0.38 LSB
      - step bench
    * - ramp, steps and sine against the recursion
      - at most 4 LSB
-     - @CI@
+     - 1.22 LSB
      -
      -
      - whole bench
    * - power, full-swing sine
      - at most 300 µW
-     - @CI@
+     - 91.3 µW
      -
      -
      - whole bench
@@ -310,16 +310,16 @@ sg13g2_buf_1, in place of the buffer itself.
      - kT/C from block capacitances, noise bench
    * - model cutoff against transistors, at the transistors' trim code
      - -3% to +3%
-     - @CI@
-     - @CI@
-     - @CI@
+     - -0.26%
+     - -0.39%
+     - -0.31%
      - step bench (the model from the block runs of the corner against the
        calibrated transistor step)
    * - trim codes of model and transistors, each calibrated (own row)
      - at most 3 codes apart
-     - @CI@
-     - @CI@
-     - @CI@
+     - 21 against 19
+     - 21 against 20
+     - 21 against 20
      - step bench, model and transistors each with ennaf_cal
    * - model cutoff after calibration (own row)
      - 228 to 252 kHz
@@ -443,7 +443,7 @@ Mismatch and crossed corners
 ----------------------------
 
 Over 30 fixed-seed mismatch samples the untrimmed DNL is at most 0.350 LSB
-(dnl bench, extracted core, CI @CI@). Over 8 fixed-seed mismatch samples at
+(dnl bench, extracted core, CI f4f0dcd). Over 8 fixed-seed mismatch samples at
 typical the calibrated cutoff of the whole circuit is 241.2 to 246.0 kHz
 (sigma 1.51 kHz) at trim codes 18 to 21 (``make cutoff-mismatch``, extracted
 core). That sweep was recorded with the earlier read of 96 samples and was
@@ -474,7 +474,7 @@ Area
      - drawn layout, DRC clean and LVS matched
    * - ennaf_cal
      - 4,093 µm² of cells, 282 cells
-     - routed by the OpenROAD flow, CI @CI@
+     - routed by the OpenROAD flow, CI f4f0dcd
    * - other blocks
      - not drawn
      -

@@ -569,14 +569,13 @@ Whole-circuit benches driven through kit buffers
    0.62 LSB at the same code in the CI of ee17e38.
 
 CI over its budget, attempt 3
-   The clean-clone CI of @CI@ took @CI@ s and @CI@ CPU-minutes on 8 cores,
-   with SIGNOFF @CI@ on both configurations, against the 70 minutes and
-   about 340 CPU-minutes set for this attempt on the fastest host. The step
-   runs took @CI@ minutes and the whole bench @CI@. The 30-minute aim and
-   the 200 CPU-minutes stay out of reach, because the step run at slow_cold
-   must calibrate before it records its step: about 206 whole-circuit
-   samples, 52 minutes alone on the fastest host and about 62 with eight
-   runs side by side. That run is the floor of the wall time, and no
-   cheaper setting kept its accuracy. A machine with 2 cores needs at least
-   170 minutes for the 340 CPU-minutes. The item ci_time stays open in
-   ``signoff/pending``.
+   The clean-clone CI of f4f0dcd took 4,005 s (66.8 minutes) and 357.1
+   CPU-minutes on 8 cores, with SIGNOFF PASS on both configurations, within
+   the 70 minutes set for the fastest host and 5% above the 340 CPU-minutes
+   planned. The step runs took 59.2 to 63.5 minutes (about 206 samples
+   each) and the whole bench 43.5. The 30-minute aim and the 200
+   CPU-minutes stay out of reach, because the step run at slow_cold must
+   calibrate for 130 samples before it records its step, and that run is
+   the floor of the wall time. No cheaper setting kept its accuracy. A
+   machine with 2 cores needs at least 179 minutes for the 357 CPU-minutes.
+   The item ci_time stays open in ``signoff/pending``.

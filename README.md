@@ -40,9 +40,9 @@ start the 100 MHz clock at 75 ns.
 ## Results
 
 Every figure below comes from the clean-clone run of `.ci/run` on commit
-@CI@, which ran `signoff run` on both configurations side by side on 8 cores
-in @CI@ s and @CI@ CPU-minutes. Both configurations gave SIGNOFF @CI@, with
-@CI@ of the five faults caught. ennaf_dac_core is simulated from its
+f4f0dcd, which ran `signoff run` on both configurations side by side on 8 cores
+in 4,005 s and 357.1 CPU-minutes. Both configurations gave SIGNOFF PASS, and
+all five faults were caught. ennaf_dac_core is simulated from its
 extracted layout (capacitance only) in both configurations, every other block
 from its schematic with estimated wire loads, and the model from block runs of
 the same netlists at each corner.
@@ -58,18 +58,18 @@ Verification cost). The decks of the other benches are those of ee17e38.
 
 | Figure | Limit | typical | slow_cold | fast_hot | Source |
 |---|---|---|---|---|---|
-| cutoff after calibration | 228 to 252 kHz | @CI@ | @CI@ | @CI@ | step bench, extracted core |
-| trim code after calibration | | @CI@ | @CI@ | @CI@ | step bench, extracted core |
-| attenuation at 2.4 MHz | at least 38 dB | @CI@ | @CI@ | @CI@ | step bench, extracted core |
-| calibration time | at most 200 sample clocks | @CI@ | @CI@ | @CI@ | step bench with ennaf_cal, extracted core |
-| fit error of the step, 72 samples | at most 4 LSB | @CI@ | @CI@ | @CI@ | step bench, extracted core |
-| fit error of ramp, steps and sine | at most 4 LSB | @CI@ | | | whole bench, extracted core |
-| power with a full-swing sine | at most 300 µW | @CI@ | | | whole bench, extracted core |
+| cutoff after calibration | 228 to 252 kHz | 244.21 kHz | 241.29 kHz | 244.05 kHz | step bench, extracted core |
+| trim code after calibration | | 19 | 20 | 20 | step bench, extracted core |
+| attenuation at 2.4 MHz | at least 38 dB | 42.61 dB | 43.05 dB | 42.47 dB | step bench, extracted core |
+| calibration time | at most 200 sample clocks | 130 | 130 | 130 | step bench with ennaf_cal, extracted core |
+| fit error of the step, 72 samples | at most 4 LSB | 0.62 LSB | 1.21 LSB | 0.38 LSB | step bench, extracted core |
+| fit error of ramp, steps and sine | at most 4 LSB | 1.22 LSB | | | whole bench, extracted core |
+| power with a full-swing sine | at most 300 µW | 91.3 µW | | | whole bench, extracted core |
 | DNL untrimmed, 30 mismatch samples | at most 0.75 LSB | 0.350 LSB, worst sample | | | dnl bench, extracted core |
 | DNL of the core alone, no mismatch | at most 0.75 LSB | 0.141 LSB | 0.312 LSB | 0.160 LSB | dnl bench, analog configuration, extracted core |
 | noise at 10 MHz, Ci/Cs = 4 | at most -152 dBc/Hz | -159.3 dBc/Hz | -160.5 dBc/Hz | -158.2 dBc/Hz | kT/C estimate from block capacitances, noise bench, extracted core |
-| model cutoff against transistors, at the transistors' trim code | -3% to +3% | @CI@ | @CI@ | @CI@ | step bench: model from the block runs of the corner against the calibrated transistor step, extracted core |
-| trim codes of model and transistors, each calibrated (own row) | at most 3 codes apart | @CI@ | @CI@ | @CI@ | step bench, model and transistors each with ennaf_cal |
+| model cutoff against transistors, at the transistors' trim code | -3% to +3% | -0.26% (243.57 against 244.21 kHz) | -0.39% (240.35 against 241.29 kHz) | -0.31% (243.29 against 244.05 kHz) | step bench: model from the block runs of the corner against the calibrated transistor step, extracted core |
+| trim codes of model and transistors, each calibrated (own row) | at most 3 codes apart | 21 against 19 | 21 against 20 | 21 against 20 | step bench, model and transistors each with ennaf_cal |
 | model cutoff after calibration (own row) | 228 to 252 kHz | 240.2 kHz | 238.7 kHz | 241.6 kHz | calibration bench, model with ennaf_cal, trim code 21 at each corner |
 | SFDR to 12.5 MHz, 30.5 kHz tone (stretch) | at least 60 dBc | 72.8 dBc | 59.1 dBc | 64.9 dBc | sfdr bench, model with MIM mismatch; the largest spur is the second harmonic |
 | logic bench failures | 0 | 0 of 1,225 checks | | | logic bench, Icarus |
@@ -79,7 +79,7 @@ Verification cost). The decks of the other benches are those of ee17e38.
 | bank leakage at 1.0 V (own row) | at most 20 nA | 4.3 nA | 3.9 nA | 11.2 nA | share bench, schematic |
 | select-gate oxide, thin devices (own row) | at most 1.65 V | 1.47 V | 1.38 V | 1.55 V | share bench, schematic |
 | comparator offset, 30 mismatch samples (own row) | within ±6 mV, mean ± 3 sigma | -5.13 to +5.42 mV | | | comparator bench, schematic |
-| peak of bus and bridge node | vrefh + 0.1 V (plan) | @CI@ / @CI@ V | | | whole bench, extracted core |
+| peak of bus and bridge node | vrefh + 0.1 V (plan) | 1.027 / 1.029 V | | | whole bench, extracted core |
 | DRC, LVS of ennaf_dac_core | zero errors, match | clean; netgen: circuits match uniquely | | | analog configuration, 25,884 µm² |
 
 The model is compared with the transistors in the step bench of each corner.
@@ -116,42 +116,47 @@ they were not run again here. The datasheet is doc/datasheet.rst.
 ## Verification cost
 
 CI is budgeted in CPU minutes, because machines of this kind differ in speed
-by 1.6 times and a later one may have only 2 cores. `.ci/run` prints its wall
+by 1.64 times and a later one may have only 2 cores. `.ci/run` prints its wall
 time and the CPU minutes of everything it ran (bash's `times`). The budget of
 the project is 200 CPU-minutes, 30 minutes on 8 cores and no run over
-30 minutes, which CI does not meet (item ci_time in `signoff/pending`). The third attempt aims at 70 minutes
-of wall time on 8 cores on the fastest host and about 340 CPU-minutes, with
-each bench's time-out at twice its time on a host 1.64 times slower. What was
-tried and not kept is in the design failures (section Verification cost).
+30 minutes, which CI does not meet (item ci_time in `signoff/pending`). CI
+must end within 70 minutes on 8 cores on the fastest host, so that a host
+1.64 times slower ends within 115, and each bench's time-out is at least twice
+its time on the slower host (step 215 minutes, whole 145). What was tried and
+not kept is in the design failures (section Verification cost).
 
-The table gives each bench of the CI run of @CI@, with up to eight runs
-sharing the 8 cores.
+The clean-clone CI of f4f0dcd took 4,005 s (66.8 minutes) and 357.1
+CPU-minutes. The table gives each bench of that run, with the minutes of its
+single-threaded runs taken from the file times of their run folders (360.3
+minutes added up), with up to eight runs sharing the 8 cores.
 
 | Bench | Runs | Whole-circuit samples | CPU minutes | Longest run (minutes) |
 |---|---|---|---|---|
-| step, with the model's block runs | 3 corners | 3 × about 206 | @CI@ | @CI@ |
-| whole | typical | about 146 | @CI@ | @CI@ |
-| dnl | 30 mismatch samples | none | @CI@ | @CI@ |
-| dnl on the extracted core | 3 corners | none | @CI@ | @CI@ |
-| share | 3 corners | none | @CI@ | @CI@ |
-| comparator | 30 mismatch samples | none | @CI@ | @CI@ |
-| calibration | 3 corners | none | @CI@ | @CI@ |
-| sfdr | 3 corners | none | @CI@ | @CI@ |
-| noise | 3 corners | none | @CI@ | @CI@ |
-| logic and flow | once each | none | @CI@ | @CI@ |
-| faults of ennaf | 3 | none | @CI@ | @CI@ |
-| faults of the core | 2 | none | @CI@ | @CI@ |
+| step, with the model's block runs | 3 corners | 3 × about 206 | 182.5 | 63.5 (slow_cold) |
+| whole | typical | about 145 | 43.5 | 43.5 |
+| dnl | 30 mismatch samples | none | 56.8 | 2.4 |
+| dnl on the extracted core | 3 corners | none | 11.2 | 4.7 |
+| share | 3 corners | none | 25.5 | 9.0 |
+| comparator | 30 mismatch samples | none | 12.6 | 0.5 |
+| calibration | 3 corners | none | 5.5 | 1.9 |
+| sfdr | 3 corners | none | 7.6 | 2.7 |
+| noise | 3 corners | none | 1.4 | 0.5 |
+| logic and flow | once each | none | 3.1 | 3.0 |
+| faults of ennaf | 3 | none | 3.2 | 3.0 |
+| faults of the core | 2 | none | 7.5 | 6.7 |
 
 Most of the CPU time sits in the whole-circuit samples of the step and whole
-benches, about 760 in all. On the fastest host a sample takes about 15 s with
-ngspice alone and about 18 s with eight runs side by side. The step run at
-slow_cold sets the floor of the wall time, because its calibration must end
-before its step is recorded: its run of about 206 samples takes 52 minutes
-alone on that host and about 62 with eight runs side by side. No integration
-method or tolerance cheaper than the landed ones (gear, reltol 1e-3, largest
-step 0.5 ns) kept the step's accuracy, so the 30-minute aim and the
-200 CPU-minutes stay out of reach. A machine with 2 cores cannot run this CI
-within 120 minutes, since 340 CPU-minutes need at least 170 minutes there.
+benches, about 760 in all, which take 226 of the 357 minutes. A sample of the
+step circuit (about 1,080 PSP transistors, with no transistor in the bench's
+drivers) took 17 to 18.5 s here with up to eight runs side by side. The step
+run at slow_cold is the longest path of CI, 63.5 minutes, and the model
+fault's calibration runs follow it (3.0 minutes). Its 130 samples of
+calibration must end before any step sample is recorded, so the run cannot be
+shortened without dropping the transistor calibration at that corner. No
+integration method or tolerance cheaper than the landed ones (gear, reltol
+1e-3, largest step 0.5 ns) kept the step's accuracy, so the 30-minute aim and
+the 200 CPU-minutes stay out of reach. A machine with 2 cores cannot run this
+CI within 120 minutes, since 357 CPU-minutes need at least 179 minutes there.
 
 ## Layout
 
