@@ -578,4 +578,7 @@ CI over its budget, attempt 3
    calibrate for 130 samples before it records its step, and that run is
    the floor of the wall time. No cheaper setting kept its accuracy. A
    machine with 2 cores needs at least 179 minutes for the 357 CPU-minutes.
-   The item ci_time stays open in ``signoff/pending``.
+   A second clean-clone CI, of 06efd04 with the same benches, took 3,740 s
+   and 327.0 CPU-minutes on the same host with the same figures, its
+   slow_cold step run 58.7 minutes. The item ci_time stays open in
+   ``signoff/pending``.

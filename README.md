@@ -126,7 +126,10 @@ its time on the slower host (step 215 minutes, whole 145). What was tried and
 not kept is in the design failures (section Verification cost).
 
 The clean-clone CI of f4f0dcd took 4,005 s (66.8 minutes) and 357.1
-CPU-minutes. The table gives each bench of that run, with the minutes of its
+CPU-minutes, and a second one of 06efd04, whose benches are the same, took
+3,740 s (62.3 minutes) and 327.0 CPU-minutes on the same host with the same
+figures and its slow_cold step run in 58.7 minutes. The table gives each
+bench of the first run, with the minutes of its
 single-threaded runs taken from the file times of their run folders (360.3
 minutes added up), with up to eight runs sharing the 8 cores.
 
@@ -156,7 +159,8 @@ shortened without dropping the transistor calibration at that corner. No
 integration method or tolerance cheaper than the landed ones (gear, reltol
 1e-3, largest step 0.5 ns) kept the step's accuracy, so the 30-minute aim and
 the 200 CPU-minutes stay out of reach. A machine with 2 cores cannot run this
-CI within 120 minutes, since 357 CPU-minutes need at least 179 minutes there.
+CI within 120 minutes, since 327 to 357 CPU-minutes need at least 164 to 179
+minutes there.
 
 ## Layout
 
