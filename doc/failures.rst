@@ -568,6 +568,16 @@ Whole-circuit benches driven through kit buffers
    42.612 dB and 0.621 LSB at trim code 19, against 244.21 kHz, 42.61 dB and
    0.62 LSB at the same code in the CI of ee17e38.
 
+Step command bench without ROOT
+   The first run of the step bench as a command bench stopped at once:
+   ngspice could not read the variable ROOT, which a deck bench has from
+   signoff but a command's own ngspice run does not, and with ROOT set the
+   Icarus shim still got the unexpanded path "$root/build/rtl/...", because
+   ngspice expands variables in an include path but not in the arguments of
+   a d_cosim model. The driver now puts the project's path in place of ROOT
+   in the deck and in every bench file that it includes before ngspice reads
+   them.
+
 CI over its budget, attempt 3
    The clean-clone CI of f4f0dcd took 4,005 s (66.8 minutes) and 357.1
    CPU-minutes on 8 cores, with SIGNOFF PASS on both configurations, within

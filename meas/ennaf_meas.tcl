@@ -626,6 +626,18 @@ proc ennaf::calibrated_step {table {records {}}} {
     return $result
 }
 
+# the figures of a calibrated step as the step bench prints them
+proc ennaf::calibrated_step_lines {figures} {
+    list \
+        [format "cal_samples = %d" [dict get $figures cal_samples]] \
+        [format "cutoff_khz = %.3f" [expr {[dict get $figures cutoff_hz] / 1e3}]] \
+        [format "atten_db = %.3f" [dict get $figures atten_db]] \
+        [format "error_lsb = %.4f" [dict get $figures error_lsb]] \
+        [format "trim_code = %d" [dict get $figures trim]] \
+        [format "pole = %.5f" [dict get $figures pole]] \
+        [format "sample_rate_mhz = %.4f" [expr {[dict get $figures rate] / 1e6}]]
+}
+
 # the model's cutoff less the transistors' in percent of theirs, each step read alike
 proc ennaf::model_agreement {transistor transistor_rate model model_rate} {
     set transistor_hz [dict get [ennaf::extended_step_figures $transistor $transistor_rate] cutoff_hz]
