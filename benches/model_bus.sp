@@ -18,7 +18,7 @@ xcore vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vd
 xshare bus ci1 ci2 ci3 phi1e 0 vdd 0 vdd 0 vdd 0 vrefl vdd 0 ennaf_share
 xci1 ci1 ratio8 ratio16 trim0 trim1 trim2 trim3 trim4 vrefl vdd 0 ennaf_cibank
 xci2 ci2 ratio8 ratio16 trim0 trim1 trim2 trim3 trim4 vrefl vdd 0 ennaf_cibank
-xci3 ci3 ratio8 ratio16 trim0 trim1 trim2 trim3 trim4 vrefl vdd 0 ennaf_cibank creduce=0.32p
+xci3 ci3 ratio8 ratio16 trim0 trim1 trim2 trim3 trim4 vrefl vdd 0 ennaf_cibank creduce=0.374p
 cwire_ci1 ci1 0 15f
 cwire_ci2 ci2 0 15f
 cwire_ci3 ci3 0 15f

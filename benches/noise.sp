@@ -30,7 +30,7 @@ xshare bus ci1 ci2 ci3 phi1e 0 vdd 0 vdd 0 vdd 0 vrefl vdd 0 ennaf_share
 xci1 ci1 0 0 0 0 0 0 vdd vrefl vdd 0 ennaf_cibank
 xci2 ci2 0 0 0 0 0 0 vdd vrefl vdd 0 ennaf_cibank
 * ci3 is smaller by the mixer input and the comparator, as in the top level
-xci3 ci3 0 0 0 0 0 0 vdd vrefl vdd 0 ennaf_cibank creduce=0.32p
+xci3 ci3 0 0 0 0 0 0 vdd vrefl vdd 0 ennaf_cibank creduce=0.374p
 
 * loads on the ci nodes: wire as in the top level, mixer input, comparator held off
 cwire_ci1 ci1 0 15f

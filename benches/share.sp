@@ -74,7 +74,7 @@ vsci2 bank2 ci2 0
 vsci3 bank3 ci3 0
 xci1 bank1 high zero zero zero zero zero high vrefl vdd 0 ennaf_cibank
 xci2 bank2 high zero zero zero zero zero high vrefl vdd 0 ennaf_cibank
-xci3 bank3 high zero zero zero zero zero high vrefl vdd 0 ennaf_cibank creduce=0.32p
+xci3 bank3 high zero zero zero zero zero high vrefl vdd 0 ennaf_cibank creduce=0.374p
 
 * ci3 load: mixer input and comparator input
 xmixer bank3 0 cap_cmim w=14.089u l=14.089u

@@ -21,7 +21,7 @@ xshare bus ci1 ci2 out phi1e phi2 phi2_b phi3 phi3_b phi4 phi4_b cireset vrefl v
 xci1 ci1 ratio8 ratio16 trim0 trim1 trim2 trim3 trim4 vrefl vdd vss ennaf_cibank
 xci2 ci2 ratio8 ratio16 trim0 trim1 trim2 trim3 trim4 vrefl vdd vss ennaf_cibank
 * ci3 is smaller by the 0.3 pF mixer input and the comparator
-xci3 out ratio8 ratio16 trim0 trim1 trim2 trim3 trim4 vrefl vdd vss ennaf_cibank creduce=0.32p
+xci3 out ratio8 ratio16 trim0 trim1 trim2 trim3 trim4 vrefl vdd vss ennaf_cibank creduce=0.374p
 
 * comparator
 xcomparator out vmid phi1 compare decision vdd vss ennaf_comparator
