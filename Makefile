@@ -5,7 +5,7 @@ RTL := $(BUILD)/rtl
 
 VVP := $(RTL)/ennaf_cal_cosim.vvp $(RTL)/codes_whole.vvp $(RTL)/codes_dnl.vvp $(RTL)/codes_full.vvp
 
-.PHONY: all rtl test whole crossed cutoff-mismatch profile flow model signoff lock ci clean
+.PHONY: all rtl test whole crossed cutoff-mismatch mode4 profile flow model signoff lock ci clean
 
 all: rtl
 
@@ -42,6 +42,10 @@ crossed: layout
 # calibrated cutoff over 8 fixed-seed mismatch samples at typical, outside CI
 cutoff-mismatch: rtl layout
 	$(SIGNOFF) sim sweeps/ennaf_cutoff_mismatch.toml step --corner typical --samples 8 -j $(JOBS) --out $(BUILD)/cutoff-mismatch
+
+# transistor step at Ci/Cs = 4 after the calibration at 8, typical, outside CI
+mode4: rtl layout
+	$(SIGNOFF) sim sweeps/ennaf_mode4.toml step_mode4 --corner typical --out $(BUILD)/mode4
 
 # cost of a whole-circuit sample at each corner, outside CI
 PROFILE_JOBS ?= 3

@@ -12,12 +12,17 @@ vinp pattern_source 0 pwl(0 {vmid-0.1} 45n {vmid-0.1} 45.1n {vmid+0.1} 85n {vmid
 + 245n {vmid-0.1})
 * raised by the offset search, which strobes once from rest at each level
 vsearch input_source pattern_source 0
-rinp input_source input 50
-xhold input vss cap_cmim w=73u l=73u
-* zero-volt meter for the charge drawn from the 8 pF node
+rinp input_source driven 50
+* inp is held as in circuit: ci3 with the mixer input, about 8.9 pF, which no switch drives while
+* the comparator strobes. The switch opens 3 ns ahead of each phase 1 and closes 5 ns after it.
+sfloat driven input float_control 0 float_switch
+.model float_switch sw(vt=0.5 vh=0.1 ron=1 roff=1e15)
+vfloat float_control 0 pulse(1 0 17n 10p 10p 18n 40n)
+xhold input vss cap_cmim w=77u l=77u
+* zero-volt meter for the charge drawn from the held node
 vkick input inp 0
 
-* inn at vmid
+* inn at vmid through its 50 ohm source, as in circuit
 vmid mid_source 0 {vmid}
 rinn mid_source inn 50
 
@@ -112,8 +117,11 @@ destroy all
 * Each level is a fresh run up to the first strobe, so the latch and the held node start from rest
 * as they do after the long idle time ahead of a calibration compare. The strobe is moved to 10 ns,
 * by which an output latch that the operating point left between its states has settled (about 2 ns).
+* inp is preset to the level and left floating on its 8.9 pF from 5 ns, and inn is fed from vmid
+* through 50 ohm, as at a calibration compare. The model of the whole circuit takes this figure.
 let supply = @vsupply[dc]
 alter @vphase[pulse] = [ 0 $&supply 10n 100p 100p 9.5n 40n ]
+alter @vfloat[pulse] = [ 1 0 5n 10p 10p 30n 40n ]
 set lower = -0.025
 set upper = 0.025
 let shift = 0.1 + $lower

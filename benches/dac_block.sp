@@ -93,6 +93,17 @@ xunit unit_top 0 cap_cmim w=4.4u l=4.4u
 set num_threads=1
 save v(bus) v(xcore.bridge) v(vrefh) v(vrefl) v(phi1) v(phi1e_b) i(vunit)
 + v(xcore.plate_msb0) v(xcore.plate_msb30) v(xcore.plate_lsb0) v(xcore.plate_lsb4)
+
+* The block runs of the model set levels_only in a control section ahead of this one, and take
+* the full-scale error alone, which the second phase 1 gives.
+if $?levels_only
+  tran 0.25n 120n
+  meas tran vbus_code1023 avg v(bus) from=110n to=118n
+  meas tran vrefh_settled avg v(vrefh) from=110n to=118n
+  let fullscale_error_mv = (vbus_code1023 - vrefh_settled)*1e3
+  print fullscale_error_mv
+  quit
+end
 tran 0.25n 400n
 
 * bus after phase 1

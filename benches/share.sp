@@ -171,6 +171,7 @@ echo bank_leak_na = $bank_leak_na
 save bus bank1 bank2 bank3 ci1 ci2 ci3 vdd phi1e phi2 phi2_b phi3 phi3_b phi4 phi4_b
 save i(vsbus) i(vsci1) i(vsci2) i(vsci3)
 save xshare.reset xci1.bottom3
+save vrefl
 foreach k 1 2 3
   save xshare.gate$k xshare.boost$k xshare.plate$k xshare.control$k xshare.guard$k xshare.late$k
 end
@@ -186,6 +187,21 @@ meas tran reset_held_v find v(xshare.reset) at=75n
 echo reset_release_ns = $&reset_release_ns
 echo reset_to_share_ns = $&reset_to_share_ns
 echo reset_held_v = $&reset_held_v
+
+* level of each ci 5 ns after the reset opens, less vrefl, after the vrefl node has recovered
+* from the kick of the switches; worst of the three, each at ci/cs = 8
+let tstep = trelease + 5e-9
+let reset_step_mv = 0
+foreach k 1 2 3
+  meas tran vstep find v(bank$k) at=$&tstep
+  meas tran vref find v(vrefl) at=$&tstep
+  let rstep = (vstep - vref)*1e3
+  echo reset step of ci{$k}: $&rstep mv
+  if abs(rstep) gt abs(reset_step_mv)
+    let reset_step_mv = rstep
+  end
+end
+echo reset_step_mv = $&reset_step_mv
 
 * plate left at ground by leakage, tied back to the top plate
 let drift = v(bank1) - v(xci1.bottom3)

@@ -10,8 +10,6 @@ rcode vdd_drive code_high 1.7k
 * released 85 ns after the first clock edge, between two edges of sample
 vrst rst_source 0 pwl(0 0 {clock_start + 85n} 0 {clock_start + 85.1n} {vdd})
 vstart start_source 0 0
-vratio8 ratio8_source 0 {vdd}
-vratio16 ratio16_source 0 0
 acal_in [sample rst_source start_source decision ratio8_source ratio16_source]
 + [sample_d rst_d start_d decision_d ratio8_req_d ratio16_req_d] to_logic
 .model to_logic adc_bridge(in_low={0.5*vdd} in_high={0.5*vdd} rise_delay=10p fall_delay=10p)
@@ -44,6 +42,18 @@ rline_cireset cireset_d cireset 1.7k
 rline_compare compare_d compare 1.7k
 rline_ratio8 ratio8_d ratio8 1.7k
 rline_ratio16 ratio16_d ratio16 1.7k
+
+* comparator strobes
+* The latch regenerates within 5 ns of each strobe, and a time step of 0.5 ns there flipped
+* decisions taken up to 6 mV from vmid. Breakpoints every 0.2 ns from 0.5 ns before each fall of
+* sample that ends a calibration trial (every microsecond from the first) hold the step there, and
+* the step bench fails a strobe taken with a coarser step.
+vstrobe_steps strobe_steps 0 pwl(0n 0 0.2n 0 0.4n 0 0.6n 0 0.8n 0 1n 0 1.2n 0 1.4n 0
++ 1.6n 0 1.8n 0 2n 0 2.2n 0 2.4n 0 2.6n 0 2.8n 0 3n 0
++ 3.2n 0 3.4n 0 3.6n 0 3.8n 0 4n 0 4.2n 0 4.4n 0 4.6n 0
++ 4.8n 0 5n 0 5.2n 0 5.4n 0 5.6n 0 5.8n 0 6n 0
++ 1000n 0) r=0 td={clock_start + 1169.9n}
+rstrobe_steps strobe_steps 0 1meg
 
 * device
 xdut vdd 0 vrefh vrefl vmid clk code_high code_high code_high code_high code_high code_high code_high code_high code_high code_high code_high code_high code_high

@@ -11,13 +11,13 @@ xstrobe strobe strobe_b vdd vss sg13g2_inv_2
 * latch and the pair's length mismatch to about 0.7 mV together.
 xtail tail strobe_b vdd vdd sg13_lv_pmos w=0.75u l=0.13u ng=1 as=0.255p ad=0.255p ps=2.18u pd=2.18u
 xinput_p drain_a inp tail vdd sg13_lv_pmos w=16u l=0.5u ng=1 as=5.44p ad=5.44p ps=32.68u pd=32.68u
-xinput_n drain_b inn tail vdd sg13_lv_pmos w=16u l=0.5u ng=1 as=5.44p ad=5.44p ps=32.68u pd=32.68u
+xinput_n drain_b mid tail vdd sg13_lv_pmos w=16u l=0.5u ng=1 as=5.44p ad=5.44p ps=32.68u pd=32.68u
 
 * kickback cancellation
 * half-size channels on strobe_b, which empty as the strobe starts and offset part of the
 * charge that the input channels draw before the latch decides
 xcancel_p strobe_b inp strobe_b vdd sg13_lv_pmos w=8u l=0.5u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
-xcancel_n strobe_b inn strobe_b vdd sg13_lv_pmos w=8u l=0.5u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
+xcancel_n strobe_b mid strobe_b vdd sg13_lv_pmos w=8u l=0.5u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
 
 * regenerative latch
 * longer than minimum, so the latch adds little to the offset
@@ -33,9 +33,12 @@ xreset_da drain_a strobe_b vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=
 xreset_db drain_b strobe_b vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 
 * vmid hold
-* inn is given the same 8 pF as the third integrating capacitor on inp, so both gates see the same
-* kick. Through the 50 ohm vmid source alone the kick reads as 1 to 2.5 mV of offset.
-xhold_mid inn vss cap_cmim w=73u l=73u
+* inp is ci3 with the mixer input, about 8.9 pF, and floats while the comparator strobes. mid gets
+* the same 8.9 pF through 10 kohm (90 ns at tt), so both gates keep the same kick until the
+* decision. A hold tied straight to the 50 ohm vmid source lost its kick in 0.4 ns and put the
+* threshold 0.3 to 1.4 mV above vmid in circuit.
+xfloat_mid inn mid vss rhigh w=1u l=7u
+xhold_mid mid vss cap_cmim w=77u l=77u
 
 * set-reset latch holds the result between strobes
 xsense_a clear_b out_a vdd vss sg13g2_inv_1

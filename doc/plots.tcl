@@ -233,10 +233,12 @@ proc filter_plot {} {
     }
     set curves {}
     set marks {}
+    set include [file join $root model typical]
+    set trim [dict get [model_calibration $include] trim_code]
     foreach ratio {4 8 16} {
         set path [file join $folder filter_$ratio.txt]
         file delete $path
-        model_run [file join $root model typical] [list +record=$path +samples=2048 +ratio=$ratio]
+        model_run $include [list +record=$path +samples=2048 +ratio=$ratio +trim=$trim]
         set step [read_record $path 2049]
         set cutoff [dict get [ennaf::extended_step_figures $step $rate] cutoff_hz]
         set data [file join $folder filter_$ratio.dat]
@@ -251,7 +253,7 @@ proc filter_plot {} {
     write_data $data $marks
     lappend curves "[quoted $data] using 1:2 with points pointtype 7 linecolor black notitle"
     render filter_response [join [list \
-        "set title \"Filter response at trim code 16\\nmodel, committed typical parameters\"" \
+        "set title \"Filter response at trim code $trim, calibrated at Ci/Cs = 8\\nmodel, committed typical parameters\"" \
         "set xlabel \"frequency (Hz)\"" \
         "set ylabel \"magnitude (dB, 0 dB at 10 kHz)\"" \
         "set logscale x" \

@@ -7,6 +7,29 @@ namespace eval ennaf {
     # Samples of a step read after the step, continued by the fitted tail. On transistor steps
     # 72 samples read within 0.1% of a plain 96-sample read, where 48 read up to 0.3% low.
     variable step_samples 72
+
+    # bus levels at which the model block run reads the net select-gate charge
+    variable charge_levels {0p2 0p4 0p6 0p8 1p0}
+
+    # samples of the model's step at Ci/Cs = 4 and 16, long enough to be read without a fitted tail
+    variable mode_samples 1024
+}
+
+# the value farthest from the aim, the first of equals
+proc ennaf::farthest {values aim} {
+    if {![llength $values]} {
+        ennaf::fail "no values to pick from"
+    }
+    set worst {}
+    foreach value $values {
+        if {![string is double -strict $value]} {
+            ennaf::fail "'$value' is no number"
+        }
+        if {$worst eq {} || abs($value - $aim) > abs($worst - $aim)} {
+            set worst $value
+        }
+    }
+    return $worst
 }
 
 proc ennaf::fail {message} {
@@ -624,6 +647,42 @@ proc ennaf::calibrated_step {table {records {}}} {
     dict set result pole [dict get $fit pole]
     dict set result cal_samples $clocks
     return $result
+}
+
+# Strobes of the comparator: falling edges of sample with compare high. The largest time step of
+# the table within the span after each, where the latch regenerates, is returned per strobe.
+proc ennaf::strobe_steps {table {span 5e-9}} {
+    set times [ennaf::column $table time]
+    set samples [ennaf::column $table sample]
+    set compare [ennaf::column $table compare]
+    set level [expr {[tcl::mathfunc::max {*}$samples] / 2.0}]
+    set falls [ennaf::rising_edges $times [lmap value $samples {expr {-$value}}] [expr {-$level}]]
+    set steps {}
+    foreach fall $falls {
+        if {[lindex [ennaf::values_at $times $compare [list $fall]] 0] < $level} {
+            continue
+        }
+        set largest 0.0
+        set previous {}
+        foreach t $times {
+            if {$t < $fall} {
+                set previous $t
+                continue
+            }
+            if {$previous ne {}} {
+                set largest [expr {max($largest, $t - $previous)}]
+            }
+            if {$t > $fall + $span} {
+                break
+            }
+            set previous $t
+        }
+        lappend steps $fall $largest
+    }
+    if {![llength $steps]} {
+        ennaf::fail "no strobe of the comparator found"
+    }
+    return $steps
 }
 
 # the figures of a calibrated step as the step bench prints them

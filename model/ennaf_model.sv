@@ -18,10 +18,11 @@ module ennaf_model (
   real cs;                  // bus in a share, with the share network attached
   real cdac;                // dac array as seen from the bus
   real offset;              // comparator, referred to its input
+  real dac_offset = 0.0;    // bus after phase 1 at full scale, less vrefh
   real unit_msb [0:30];     // relative weights
   real unit_lsb [0:4];
   real ci [0:2][0:2][0:31]; // bank, ratio 4 8 16, trim code
-  real charge [0:2][0:2];   // bank, level 0.2 0.6 1.0 V: net charge a share leaves
+  real charge [0:2][0:4];   // bank, level 0.2 0.4 0.6 0.8 1.0 V: net charge a share leaves
 
   // bench hooks, neutral unless a testbench moves them
   real ci_scale = 1.0;
@@ -41,22 +42,28 @@ module ennaf_model (
     decision = 1'b0;
   end
 
-  // bus after phase 1: vrefh less the charge of every unit whose plate returns from vrefh
+  // bus after phase 1: vrefh less the charge of every unit whose plate returns from vrefh, and the
+  // charge that the precharge switch leaves as it opens
   function automatic real dac_level(input logic [9:0] word);
     real weight = 0.0;
     for (int i = 0; i < 31; i++)
       if (i >= word[9:5]) weight += 32.0 * unit_msb[i];
     for (int j = 0; j < 5; j++)
       if (!word[j]) weight += (1 << j) * unit_lsb[j];
-    return vrefh - (vrefh - vrefl) * cdac * weight / 1023.0 / cs;
+    return vrefh + dac_offset - (vrefh - vrefl) * cdac * weight / 1023.0 / cs;
   endfunction
 
-  // select-gate charge, quadratic through the three levels
+  // select-gate charge, the quartic through the five levels
   function automatic real gate_charge(input int bank, input real v);
-    real x0 = 0.2, x1 = 0.6, x2 = 1.0;
-    return charge[bank][0] * (v - x1) * (v - x2) / ((x0 - x1) * (x0 - x2))
-         + charge[bank][1] * (v - x0) * (v - x2) / ((x1 - x0) * (x1 - x2))
-         + charge[bank][2] * (v - x0) * (v - x1) / ((x2 - x0) * (x2 - x1));
+    real total = 0.0;
+    real term;
+    for (int i = 0; i < 5; i++) begin
+      term = charge[bank][i];
+      for (int j = 0; j < 5; j++)
+        if (j != i) term *= (v - (0.2 + 0.2 * j)) / (0.2 * (i - j));
+      total += term;
+    end
+    return total;
   endfunction
 
   function automatic int ratio_index();

@@ -67,6 +67,7 @@ module ennaf_model_bench;
     void'($value$plusargs("ratio=%d", ratio));
     void'($value$plusargs("trim=%d", step_trim));
     if (step_trim < 0 || step_trim > 31) $fatal(1, "trim code %0d is outside 0 to 31", step_trim);
+    if (ratio != 4 && ratio != 8 && ratio != 16) $fatal(1, "Ci/Cs of %0d is none of 4, 8 and 16", ratio);
     calibrating = (mode == CALIBRATE);
     handle = $fopen(record_path, "w");
     if (handle == 0) $fatal(1, "cannot write %s", record_path);

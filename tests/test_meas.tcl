@@ -461,4 +461,38 @@ foreach log {profile_log_one_report.txt profile_log_garbled.txt profile_log_swap
 }
 fails profile_no_samples {exec tclsh $profile_script [file join $cases profile_log.txt] 0}
 
+# the ratio farthest from its aim, in both orders and on either side of the aim
+check farthest_above {[ennaf::farthest {2.05 2.09 2.07} 2.06] == 2.09}
+check farthest_above_first {[ennaf::farthest {2.09 2.05 2.07} 2.06] == 2.09}
+check farthest_below {[ennaf::farthest {0.502 0.480} 0.50] == 0.480}
+check farthest_below_swapped {[ennaf::farthest {0.480 0.502} 0.50] == 0.480}
+fails farthest_empty {ennaf::farthest {} 2.06}
+fails farthest_garbled {ennaf::farthest {2.05 2,07} 2.06}
+
+# strobes of the comparator: sample falls at 20 and 60 ns with compare high, 0.5 ns steps except
+# 0.1 ns from 59.5 to 65.5 ns; the second table moves the fine span to the first strobe
+proc strobe_table {fine_from {compare_low_at {}}} {
+    set table [dict create time {} sample {} compare {}]
+    set t 0.0
+    while {$t <= 80e-9 + 1e-15} {
+        dict lappend table time $t
+        set phase [expr {fmod($t, 40e-9)}]
+        dict lappend table sample [expr {$phase < 20e-9 ? 1.2 : 0.0}]
+        dict lappend table compare [expr {($compare_low_at ne {} && abs($t - $compare_low_at) < 10e-9) ? 0.0 : 1.2}]
+        set fine [expr {$t >= $fine_from - 1e-15 && $t < $fine_from + 6e-9}]
+        set t [expr {$t + ($fine ? 0.1e-9 : 0.5e-9)}]
+    }
+    return $table
+}
+set steps [ennaf::strobe_steps [strobe_table 59.5e-9]]
+check strobe_steps_count {[llength $steps] == 4}
+check strobe_steps_coarse_first {abs([lindex $steps 0] - 20e-9) < 0.3e-9 && abs([lindex $steps 1] - 0.5e-9) < 1e-12}
+check strobe_steps_fine_second {abs([lindex $steps 2] - 60e-9) < 0.3e-9 && abs([lindex $steps 3] - 0.1e-9) < 1e-12}
+set steps [ennaf::strobe_steps [strobe_table 19.5e-9]]
+check strobe_steps_swapped {abs([lindex $steps 1] - 0.1e-9) < 1e-12 && abs([lindex $steps 3] - 0.5e-9) < 1e-12}
+set steps [ennaf::strobe_steps [strobe_table 59.5e-9 20e-9]]
+check strobe_steps_compare_low {[llength $steps] == 2 && abs([lindex $steps 0] - 60e-9) < 0.3e-9}
+fails strobe_steps_none {ennaf::strobe_steps [dict create time {0 1e-9 2e-9} sample {1.2 1.2 1.2} compare {1.2 1.2 1.2}]}
+fails strobe_steps_no_compare {ennaf::strobe_steps [dict create time {0 1e-9 2e-9} sample {1.2 0 1.2}]}
+
 totals

@@ -37,11 +37,44 @@ set records 400
 set record [model_step [file join $cases model_charge] 16]
 check model_charge_settles {abs([lindex $record end] - 1.003) < 20e-6}
 
+# charge read at 1.0 V alone: the quartic through the five levels, where the four lower levels
+# weigh nothing at 1.0 V. Settled, each stage sits q/Cs above the one before, with q taken at
+# the level the share mixes to, q/(Ci + Cs) below the stage's own.
+proc top_weight {level} {
+    set weight 1.0
+    foreach node {0.2 0.4 0.6 0.8} {
+        set weight [expr {$weight * ($level - $node) / (1.0 - $node)}]
+    }
+    return $weight
+}
+set settled 1.0
+foreach stage {1 2 3} {
+    set charge 0.0
+    set level $settled
+    for {set i 0} {$i < 30} {incr i} {
+        set charge [expr {1e-15 * [top_weight [expr {$level - $charge / 9e-12}]]}]
+        set level [expr {$settled + $charge / 1e-12}]
+    }
+    set settled $level
+}
+set record [model_step [file join $cases model_charge_top] 16]
+check model_charge_top_level {abs([lindex $record end] - $settled) < 20e-6 && $settled > 1.00305}
+
+# a bus 2 mV low after phase 1 settles the output 2 mV low, and leaves the reset level alone
+set record [model_step [file join $cases model_dac_offset] 16]
+check model_dac_offset {abs([lindex $record end] - 0.998) < 20e-6 && abs([lindex $record 0] - 0.2) < 1e-9}
+
 # the model's step at a trim code other than 16: Ci/Cs = 8.24 at code 20
 set records $bench_records
 set record [model_step [file join $cases model_trim] 20]
 set worst [largest_difference $record [pole_step [expr {8.24 / 9.24}] $records]]
 check model_step_trim {$worst < 1e-6 && [llength $record] == $records + 1}
+# Ci/Cs = 4 and 16 with the ideal parameters: a = 4/5 and 16/17
+foreach {ratio pole} {4 0.8 16 0.9411764705882353} {
+    set record [model_step [file join $cases model_ideal] 16 $ratio]
+    check "model_step_ratio_$ratio" {[largest_difference $record [pole_step $pole $records]] < 1e-6}
+}
+fails model_step_ratio_5 {model_step [file join $cases model_ideal] 16 5}
 fails model_step_missing_table {model_step [file join $cases no_such_model] 16}
 fails model_step_garbled_table {model_step [file join $cases model_garbled] 16}
 fails model_step_trim_range {model_step [file join $cases model_ideal] 32}

@@ -4,5 +4,5 @@ cs = 1e-12; cdac = 1e-12; offset = 0.0;
 for (int bank = 0; bank < 3; bank++) begin
   for (int ratio = 0; ratio < 3; ratio++)
     for (int code = 0; code < 32; code++) ci[bank][ratio][code] = (4 << ratio) * cs;
-  for (int level = 0; level < 3; level++) charge[bank][level] = 1e-15;
+  for (int level = 0; level < 5; level++) charge[bank][level] = 1e-15;
 end

@@ -1,0 +1,8 @@
+// ideal parameters with the bus 2 mV low after phase 1 at every code
+vrefh = 1.0; vrefl = 0.2; vmid = 0.6;
+cs = 1e-12; cdac = 1e-12; offset = 0.0; dac_offset = -2e-3;
+for (int bank = 0; bank < 3; bank++) begin
+  for (int ratio = 0; ratio < 3; ratio++)
+    for (int code = 0; code < 32; code++) ci[bank][ratio][code] = (4 << ratio) * cs;
+  for (int level = 0; level < 5; level++) charge[bank][level] = 0.0;
+end
