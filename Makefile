@@ -91,15 +91,18 @@ parasitics: layout
 	$(SIGNOFF) extract signoff/ennaf_dac_core.toml ennaf_dac_core
 	tclsh layout/parasitics.tcl
 
-# plots of the datasheet from a CI build folder and an sfdr record, named by their runs
+# plots of the datasheet from build folders of the step and dnl runs and an sfdr record, named by
+# their runs
 PLOT_CI ?= $(BUILD)
 PLOT_CI_LABEL ?= CI run
+PLOT_DNL ?= $(PLOT_CI)
+PLOT_DNL_LABEL ?= $(PLOT_CI_LABEL)
 PLOT_SFDR ?= $(BUILD)/signoff/ennaf/spec/sfdr/typical/sfdr_record.txt
 PLOT_SFDR_LABEL ?= sfdr bench at typical
 .PHONY: plots
 plots:
 	[ -x /usr/bin/gnuplot ] || { apt-get update -qq && apt-get install -y -qq gnuplot-nox; }
-	tclsh doc/plots.tcl --ci $(PLOT_CI) --ci-label "$(PLOT_CI_LABEL)" --sfdr $(PLOT_SFDR) --sfdr-label "$(PLOT_SFDR_LABEL)"
+	tclsh doc/plots.tcl --ci $(PLOT_CI) --ci-label "$(PLOT_CI_LABEL)" --dnl $(PLOT_DNL) --dnl-label "$(PLOT_DNL_LABEL)" --sfdr $(PLOT_SFDR) --sfdr-label "$(PLOT_SFDR_LABEL)"
 
 # layout picture for the documentation
 doc/layout.png: layout/picture.py $(BUILD)/layout/ennaf_dac_core.gds

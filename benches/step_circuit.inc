@@ -45,14 +45,19 @@ rline_ratio16 ratio16_d ratio16 1.7k
 
 * comparator strobes
 * The latch regenerates within 5 ns of each strobe, and a time step of 0.5 ns there flipped
-* decisions taken up to 6 mV from vmid. Breakpoints every 0.2 ns from 0.5 ns before each fall of
-* sample that ends a calibration trial (every microsecond from the first) hold the step there, and
-* the step bench fails a strobe taken with a coarser step.
-vstrobe_steps strobe_steps 0 pwl(0n 0 0.2n 0 0.4n 0 0.6n 0 0.8n 0 1n 0 1.2n 0 1.4n 0
-+ 1.6n 0 1.8n 0 2n 0 2.2n 0 2.4n 0 2.6n 0 2.8n 0 3n 0
-+ 3.2n 0 3.4n 0 3.6n 0 3.8n 0 4n 0 4.2n 0 4.4n 0 4.6n 0
-+ 4.8n 0 5n 0 5.2n 0 5.4n 0 5.6n 0 5.8n 0 6n 0
-+ 1000n 0) r=0 td={clock_start + 1169.9n}
+* decisions taken up to 6 mV from vmid. The phase counter starts in any of its four states, so the
+* fall of sample that ends a calibration trial lands on one of four clock edges. Breakpoints every
+* 0.4 ns from 0.5 ns ahead of each of them, repeated every microsecond, keep the step at 0.2 ns or
+* less there, and the step bench fails a strobe taken with a larger step.
+vstrobe_steps strobe_steps 0 pwl(0n 0 0.4n 0 0.8n 0 1.2n 0 1.6n 0 2n 0 2.4n 0 2.8n 0 3.2n 0
++ 3.6n 0 4n 0 4.4n 0 4.8n 0 5.2n 0 5.6n 0 6n 0 6.4n 0 10n 0
++ 10.4n 0 10.8n 0 11.2n 0 11.6n 0 12n 0 12.4n 0 12.8n 0 13.2n 0 13.6n 0
++ 14n 0 14.4n 0 14.8n 0 15.2n 0 15.6n 0 16n 0 16.4n 0 20n 0 20.4n 0
++ 20.8n 0 21.2n 0 21.6n 0 22n 0 22.4n 0 22.8n 0 23.2n 0 23.6n 0 24n 0
++ 24.4n 0 24.8n 0 25.2n 0 25.6n 0 26n 0 26.4n 0 30n 0 30.4n 0 30.8n 0
++ 31.2n 0 31.6n 0 32n 0 32.4n 0 32.8n 0 33.2n 0 33.6n 0 34n 0 34.4n 0
++ 34.8n 0 35.2n 0 35.6n 0 36n 0 36.4n 0
++ 1000n 0) r=0 td={clock_start + 1149.9n}
 rstrobe_steps strobe_steps 0 1meg
 
 * device
@@ -66,3 +71,7 @@ xload out 0 cap_cmim w=14.1u l=14.1u
 .option method=gear klu
 * keeps the analog step control that ngspice otherwise tightens for the bridges
 .option xtrtol=7
+* 1 pA per volt from every node to ground, far below any leakage that moves a figure. Mismatch
+* sample 5 of the cutoff sweep stopped 30 ns into the supply ramp with its time step collapsed, and
+* runs through the ramp with it.
+.option rshunt=1e12

@@ -339,8 +339,11 @@ whose covering run does not exist yet are listed in ``signoff/pending``.
        the spread of the calibrated cutoff (241.5 to 244.4 kHz over the
        corners, sigma 1.51 kHz over mismatch).
      - Each corner without mismatch within ±1% of 240 kHz, and mean ± 3 sigma
-       of the mismatch sweep within ±3%.
-     - Not built yet (centred_calibration in ``signoff/pending``).
+       of the mismatch sweep within ±3%. The calibration was centred by
+       finding the errors of the transistors' compare path (row 29), with the
+       correction of ennaf_cal left at two trim steps.
+     - Row centred_cutoff (step bench, every corner, 237.6 to 242.4 kHz);
+       ``make cutoff-mismatch``, recorded in doc/sweeps.rst.
    * - 27
      - serious
      - Attenuation read from a fitted three-pole recursion follows the cutoff
@@ -357,9 +360,13 @@ whose covering run does not exist yet are listed in ``signoff/pending``.
      - serious
      - An exact 1 : 2 : 4 leaves Ci/Cs = 16 at 126.0 kHz, on its limit, when
        the calibration lands 2% fast.
-     - Segments sized for Ci16/Ci8 = 2.06 and Ci4/Ci8 = 0.50 at the
-       calibrated code, held by a row of the project's own.
-     - Not built yet (mode_ratios in ``signoff/pending``).
+     - Segments and their trim arrays sized on the bank block run for
+       Ci16/Ci8 = 2.06 and Ci4/Ci8 = 0.50 at every code, held by a row of the
+       project's own.
+     - Rows mode_ratio_4 and mode_ratio_16 (bank block runs at the model's
+       calibrated code), and mode4_model_cutoff and mode16_model_cutoff
+       (calibration bench, every corner); the transistor step at Ci/Cs = 4
+       after calibration at typical (``make mode4``).
    * - 29
      - serious
      - Bank leakage, kickback and a five-level q(v) explain at most 2.8 mV of
@@ -375,8 +382,10 @@ whose covering run does not exist yet are listed in ``signoff/pending``.
      - minor
      - ci3 sits 54 fF above ci1 and ci2 at every ratio, so the three poles are
        not equal.
-     - ci3's always-on segment trimmed to match on the block run.
-     - Not built yet (ci3_pole in ``signoff/pending``).
+     - ci3's always-on segment trimmed to match on the block run
+       (creduce 0.374 pF).
+     - Row pole_match (calibration bench, every corner, ci3 less ci1 within
+       ±20 fF at the calibrated code).
 
 Review of the model, logic and datasheet
 ----------------------------------------

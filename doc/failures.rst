@@ -592,3 +592,95 @@ CI over its budget, attempt 3
    and 327.0 CPU-minutes on the same host with the same figures, its
    slow_cold step run 58.7 minutes. The item ci_time stays open in
    ``signoff/pending``.
+
+Calibrated modes and compare path
+---------------------------------
+
+Mode ratios of 0.526 and 1.949
+   The first banks gave Ci/Cs of 4.19, 7.97 and 15.53 at the calibrated
+   code, because a segment that is switched off leaves its switch junctions
+   and bottom-plate parasitic on the top node and one that is switched in
+   adds its capacitance less about 2%. The model then put Ci/Cs = 16 at
+   127.0 kHz, outside 114 to 126 kHz. The segments and their trim arrays
+   were resized on the bank block run for Ci4/Ci8 = 0.50 and Ci16/Ci8 =
+   2.06 at every code (0.4999 and 2.0607 at typical). The junctions do not
+   follow the MIM corners, so Ci4/Ci8 still moves by about 0.004 at fast_hot
+   and slow_cold.
+
+ci3 54 fF above ci1 and ci2
+   The always-on segment of ci3 was reduced by 0.32 pF for the mixer input
+   and the comparator, which left ci3 54 fF above the other two banks at
+   every ratio on the block run (47 to 59 fF over the corners). creduce is
+   now 0.374 pF, and ci3 is within 0.2 fF of ci1 at typical, within 10.5 fF
+   and 12.3 fF at fast_hot and slow_cold.
+
+Comparator decisions flipped by the time step
+   In the step bench at typical the trial at trim code 22 decided low with
+   out 2.1 mV above vmid. A reduced deck of the whole circuit (two shares
+   and one strobe) reproduced it: with the bench's 0.5 ns largest step the
+   decision flipped back and forth between +0.3 and +6 mV, while a 0.2 ns
+   step or a reltol of 1e-4 gave the right decision within 0.5 mV. A 0.2 ns
+   largest step everywhere costs 11% a sample (17.3 against 15.6 s in the
+   profile bench at typical). Breakpoints every 0.2 ns for 6 ns around the
+   end of each calibration trial gave the reduced deck a threshold of -0.22
+   to +0.18 mV, and the step bench now fails a strobe taken with a step over
+   0.25 ns.
+
+Strobe windows on one clock edge
+   The first breakpoint windows sat at the fall of sample that ends each
+   trial at typical. At fast_hot the phase counter, which has no reset,
+   started in another state, the strobes fell 20 ns earlier, and the step
+   bench stopped on its check after the whole run (strobe at 1225.3 ns
+   taken with a 0.5 ns step). The windows now cover the four clock edges on
+   which the fall can land, with breakpoints every 0.4 ns, which hold the
+   step to 0.21 ns at about 60 time points a window.
+
+Comparator hold tied to the vmid source
+   The 8 pF hold on inn sat directly on the 50 ohm vmid source and lost its
+   strobe kick in 0.4 ns, while ci3 on inp kept its own, so the threshold in
+   circuit sat 0.3 to 1.4 mV above vmid over the corners. The hold is now
+   8.9 pF behind 10 kohm, so both gates keep the same kick until the
+   decision, and the offset search of the comparator bench strobes with inp
+   floating on 8.9 pF as in circuit.
+
+Reset release 2.4 mV below vrefl
+   The 20 um reset switches put their channel charge on each Ci as cireset
+   fell, and the calibration step started 2.38 mV below vrefl at typical
+   (-1.84 to -2.78 mV over the corners in the share bench). A 10 um dummy on
+   each Ci, driven by the inverse of the reset, now takes it back
+   (reset_step_mv, -0.05 to -0.09 mV).
+
+Select-gate charge span of 3.5 fC
+   The net charge of a share changed by 3.04 to 3.55 fC over 0.2 to 1.0 V.
+   The PMOS of the select gate was not the cause: taking it down to 0.15 um
+   moved the charge by under 0.1 fC, because its channel gives back what it
+   took. The charge that follows the signal is that of the bootstrap, whose
+   plate and gate are lifted from bus and Ci by the node voltage and emptied
+   to ground. A smaller select NMOS (1.35 um), boost capacitor and plate
+   devices, with the charge return reduced to match, give 1.77 to 2.62 fC,
+   and the worst on-resistance at slow_cold rises to 963 ohm against 1.2
+   kohm.
+
+Select-gate charge read with an unsettled bus
+   The model's SFDR at slow_cold read 59.1 dBc from a second harmonic that
+   one bank alone showed. The charge run set the bus through a transmission
+   gate that left it 28 mV short of 0.6 V at slow_cold, and the share that
+   closed the gap put 0.6 fC of bus parasitic into bank 1's reading at that
+   level. Bus and Ci are now set through ideal switches in that run, and q(v)
+   is read at five levels.
+
+Singular fit of a settled model step
+   The first mode figures fitted the tail of a 300-sample model step at
+   Ci/Cs = 4, whose second half had settled to the last digit, and the fit
+   stopped as singular. The model's steps at Ci/Cs = 4 and 16 are now 1024
+   samples long and read without a fitted tail.
+
+Mismatch sample stopped in the supply ramp
+   Sample 5 of ``make cutoff-mismatch`` stopped 30.5 ns into the supply
+   ramp with "timestep too small" and no cause named. The nominal corners
+   ran through. Swapping either the new comparator or the new sharing
+   network back to its earlier schematic let it through as well, so the
+   collapse hangs on no one device. A shunt of 1 pA per volt from every node
+   to ground (rshunt of 1 Tohm) in the step circuit takes the sample
+   through the ramp, checked over the first 40 ns. The sweep recorded in
+   doc/sweeps.rst ran before this shunt and holds seven samples.

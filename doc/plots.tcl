@@ -93,9 +93,9 @@ proc same_view {paths} {
 }
 
 proc options {arguments} {
-    set names {--ci --ci-label --sfdr --sfdr-label}
+    set names {--ci --ci-label --dnl --dnl-label --sfdr --sfdr-label}
     if {[llength $arguments] % 2} {
-        ennaf::fail "usage: plots.tcl --ci BUILD --ci-label TEXT --sfdr RECORD --sfdr-label TEXT"
+        ennaf::fail "usage: plots.tcl --ci BUILD --ci-label TEXT --dnl BUILD --dnl-label TEXT --sfdr RECORD --sfdr-label TEXT"
     }
     set values [dict create]
     foreach {name value} $arguments {
@@ -310,9 +310,12 @@ proc plots {arguments} {
     global root folder
     set values [options $arguments]
     set build [dict get $values --ci]
+    set dnl_build [dict get $values --dnl]
     set record [dict get $values --sfdr]
-    if {![file isdirectory [file join $build signoff]]} {
-        ennaf::fail "no signoff results under $build"
+    foreach folder_given [list $build $dnl_build] {
+        if {![file isdirectory [file join $folder_given signoff]]} {
+            ennaf::fail "no signoff results under $folder_given"
+        }
     }
 
     # every PNG is drawn under build/plots and copied to doc only when all four are drawn
@@ -324,7 +327,7 @@ proc plots {arguments} {
     }
     sfdr_plot $record [dict get $values --sfdr-label]
     step_plot $build [dict get $values --ci-label]
-    dnl_plot $build [dict get $values --ci-label]
+    dnl_plot $dnl_build [dict get $values --dnl-label]
     filter_plot
     foreach name $names {
         file copy -force [file join $folder $name.png] [file join $root doc $name.png]

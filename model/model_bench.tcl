@@ -413,8 +413,8 @@ proc calibration_figures {calibrated} {
     }
 }
 
-# Ci/Cs = 4 and 16 at the trim code of the calibration at 8, and the ratio of each bank's Ci to
-# its Ci at 8 farthest from the sizing aim, 0.50 and 2.06
+# Ci/Cs = 4 and 16 at the trim code of the calibration at 8, the ratio of each bank's Ci to its
+# Ci at 8 farthest from the sizing aim, 0.50 and 2.06, and ci3 less ci1
 proc mode_figures {include parameters trim} {
     global rate
     foreach ratio {4 16} aim {0.50 2.06} {
@@ -426,6 +426,12 @@ proc mode_figures {include parameters trim} {
         }]
         puts [format "ratio_${ratio}_8 = %.4f" [ennaf::farthest $ratios $aim]]
     }
+
+    # ci3 against ci1, the mixer and comparator load counted, at each ratio
+    set offsets [lmap ratio {4 8 16} {
+        expr {([dict get $parameters ci3_r${ratio}_t$trim] - [dict get $parameters ci1_r${ratio}_t$trim]) * 1e15}
+    }]
+    puts [format "ci3_offset_ff = %.2f" [ennaf::farthest $offsets 0.0]]
 }
 
 # the procs serve the tests too

@@ -164,12 +164,13 @@ fails view_missing {netlist_view [file join $folder no_such_cells.spice]}
 fails view_different {same_view [list [file join $folder cells_extracted.spice] [file join $folder cells_schematic.spice]]}
 
 # options
-set values [options {--ci b --ci-label "run x" --sfdr r --sfdr-label y}]
-check options_label {[dict get $values --ci-label] eq "run x"}
-fails options_missing {options {--ci b --ci-label x --sfdr r}}
-fails options_empty {options {--ci b --ci-label "" --sfdr r --sfdr-label y}}
-fails options_unknown {options {--ci b --ci-label x --sfdr r --sfdr-label y --out z}}
-fails plots_no_build {plots [list --ci [file join $folder no_such_build] --ci-label x --sfdr r --sfdr-label y]}
+set values [options {--ci b --ci-label "run x" --dnl d --dnl-label "run z" --sfdr r --sfdr-label y}]
+check options_label {[dict get $values --ci-label] eq "run x" && [dict get $values --dnl-label] eq "run z"}
+fails options_missing {options {--ci b --ci-label x --dnl d --dnl-label z --sfdr r}}
+fails options_missing_dnl {options {--ci b --ci-label x --sfdr r --sfdr-label y}}
+fails options_empty {options {--ci b --ci-label "" --dnl d --dnl-label z --sfdr r --sfdr-label y}}
+fails options_unknown {options {--ci b --ci-label x --dnl d --dnl-label z --sfdr r --sfdr-label y --out z}}
+fails plots_no_build {plots [list --ci [file join $folder no_such_build] --ci-label x --dnl [file join $folder no_such_build] --dnl-label z --sfdr r --sfdr-label y]}
 render good "plot sin(x)"
 check render_good {[file size [file join $folder good.png]] > 1000}
 fails render_error {render broken "plot no_such_function(x)"}
