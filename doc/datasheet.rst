@@ -9,8 +9,10 @@ integrating capacitors Ci. Each share is a pole a = Ci/(Ci + Cs), so the third
 capacitor, which is the output, carries the code through a 25 MHz hold and
 three equal real poles. At Ci/Cs = 8 the cutoff is 240 kHz. An on-chip
 calibration trims every Ci against the parasitics on the DAC side, which holds
-the cutoff within 228 to 252 kHz over process, supply and temperature. Ci/Cs
-of 4 and 16 give about 480 kHz and 120 kHz with the same trim code.
+the cutoff within 228 to 252 kHz over process, supply and temperature. With
+the trim code of that calibration, Ci/Cs of 4 and 16 give 453.6 to 456.2 kHz
+and 119.2 to 121.4 kHz over the corners (the model with the block runs of
+each corner), inside the 432 to 478 kHz and 114 to 126 kHz of those modes.
 
 Ennaf has no amplifier, no bias current and no feedback loop. Its static
 current is leakage, and its power follows the clock and the code.
@@ -78,7 +80,7 @@ Ports
      - 1.0 V and 0.2 V references, each decoupled on chip by 10 pF
    * - vmid
      - input
-     - 0.6 V comparator threshold
+     - 0.6 V comparator threshold, held on chip by 8.9 pF behind 10 kΩ
    * - clk
      - input
      - 100 MHz clock
@@ -199,7 +201,10 @@ share, so the search lands near Ci/Cs = 8.10. The result is lowered by two
 trim steps (-1.5% of Ci), saturating at code 0 with range raised, and applied
 in a final reset together with the requested ratio, after which done rises.
 Five trials of 25 samples and the final reset take 130 sample clocks from the
-release of rst_n. The output is at vrefl while cireset is high.
+release of rst_n. The output is at vrefl while cireset is high. The segments
+of each bank are sized so that the trim code found at Ci/Cs = 8 also serves
+Ci/Cs = 4 and 16: the bank block runs give Ci4/Ci8 of 0.497 to 0.506 and
+Ci16/Ci8 of 2.048 to 2.067 at the calibrated code over the corners.
 
 Ratio change and reset
 ~~~~~~~~~~~~~~~~~~~~~~
@@ -405,8 +410,9 @@ the calibration bench the model lands at trim code 21 at every corner. The
 model holds neither the leakage of the banks nor the comparator's kickback,
 both of which the transistors carry at the compare.
 
-The SFDR meets the stretch row at typical and fast_hot; at slow_cold the
-second harmonic of the level-dependent select-gate charge reaches -59.1 dBc.
+The SFDR meets the stretch row and the aim of 66 dBc at every corner. With
+the smaller select gates their net charge changes by at most 2.6 fC over the
+signal range, and its second harmonic no longer sets the SFDR at slow_cold.
 The DNL bench integrates trapezoidally, which read the core's DNL at slow_cold
 0.03 LSB higher than gear (0.305 against 0.277 LSB), and its drive lines
 without kit buffers read it 0.007 LSB higher again (0.312 LSB).
@@ -419,11 +425,12 @@ without kit buffers read it 0.007 LSB higher again (0.312 LSB).
 
 .. figure:: filter_response.png
 
-   Magnitude response of the model at Ci/Cs = 4, 8 and 16 and trim code 16,
-   from the DTFT of the first difference of a full-scale step, with the
-   committed typical parameters (``make model``). Above about 3 MHz the curve
-   shows the level-dependent select-gate charge of the full-scale step rather
-   than the three poles.
+   Magnitude response of the model at Ci/Cs = 4, 8 and 16 at trim code 19,
+   the code of its calibration by ennaf_cal at Ci/Cs = 8, from the DTFT of the
+   first difference of a full-scale step, with the committed typical
+   parameters (``make model``, block runs of commit 5155e4e). Above about
+   3 MHz the curve shows the level-dependent select-gate charge of the
+   full-scale step rather than the three poles.
 
 .. figure:: sfdr_spectrum.png
 
@@ -479,8 +486,8 @@ Area
      - not drawn
      -
 
-The schematics hold about 55,300 µm² of MIM capacitor: 35,300 µm² in the three
-Ci banks, 13,300 µm² in the reference decoupling, 5,300 µm² on the
+The schematics hold about 57,900 µm² of MIM capacitor: 37,300 µm² in the three
+Ci banks, 13,300 µm² in the reference decoupling, 5,900 µm² on the
 comparator's vmid input and 1,200 µm² in the DAC core, summed from the device
 sizes of the cells.
 
@@ -498,27 +505,34 @@ the analog part, clocked by sample and driven by ennaf_cal itself. After phase
 1 the bus sits at vrefh - (vrefh - vrefl)·Cdac·w/(1023·Cs), where w is the
 weight of the units whose plates return from vrefh, each unit with its own
 weight. Each share sets bus and Ci to (Ci·v + Cs·vbus + q(v))/(Ci + Cs), with
-q(v) the net select-gate charge, quadratic through its values at 0.2, 0.6 and
-1.0 V. A reset holds every Ci at vrefl, and the comparator decides against
-vmid plus its offset.
+q(v) the net select-gate charge, the quartic through its values at 0.2, 0.4,
+0.6, 0.8 and 1.0 V. The bus also carries the full-scale error that the
+precharge switch leaves as it opens. A reset holds every Ci at vrefl, and the
+comparator decides against vmid plus its offset.
 
 Its parameters come from block runs at the corner: Cs and the DAC array's
 share of it on the bus with the share network attached, Ci at every ratio and
 trim code from each bank with its own load (ci3 with the mixer and comparator),
-q(v) from the share network with its banks, and the comparator's offset.
+q(v) from the share network with its banks, with bus and Ci set through ideal
+switches, the full-scale error of the DAC from its block bench, and the
+comparator's offset with its input floating on 8.9 pF as at a calibration
+compare.
 In sign-off the step, calibration and sfdr benches make these block runs at
 their corner.
 ``make model`` runs the model alone at typical in well under a second with
 the parameters of a recorded block run (model/typical/ennaf_params.svh),
-prints its cutoff at trim code 16 and calibrates it with ennaf_cal.
+prints its cutoff at trim code 16 and calibrates it with ennaf_cal (trim code
+19).
 
 Open items
 ----------
 
 These figures miss the plan or the aim, and stand in the project's list of open
-items: the wiring part of the bridge-node parasitic (0.42 Cu against 0.2 Cu;
-the DNL row is met), the gate-to-bulk voltage of the bootstrapped select gates
-(about 2.0 V against the 1.65 V the kit allows), the change of the select-gate
-charge over the signal range (3.04 to 3.55 fC against 3 fC), the full-scale
+items: the calibrated cutoff of the transistors, which lands one trim code
+below the model's and so just above the centred window of 237.6 to 242.4 kHz
+at typical, the wiring part of the bridge-node parasitic (0.42 Cu against
+0.2 Cu; the DNL row is met), the gate-to-bulk voltage of the bootstrapped
+select gates (about 2.0 V against the 1.65 V the kit allows), the full-scale
 error at two crossed corners, and the time of CI against the 30 minutes and
-200 CPU-minutes aimed at.
+200 CPU-minutes aimed at. The banks and the sharing network are not drawn
+yet.

@@ -373,11 +373,20 @@ whose covering run does not exist yet are listed in ``signoff/pending``.
        the 7.9 mV between the model's calibrated trim code and the
        transistors'.
      - The difference is found on the transistors first, out against the
-       model at each strobe, before the correction moves.
+       model at each strobe, before the correction moves. Out ran 2.4 mV
+       low from the reset release and 1.5 mV low at full scale, and the
+       comparator decided low up to 6 mV above vmid. The causes were the
+       reset switches' channel charge (dummies added), the DAC's full-scale
+       error (now a block run of the model), the comparator hold on the
+       vmid source (now behind 10 kΩ) and the bench's time step at the
+       strobe (breakpoint windows and a check). The correction stays at two
+       steps.
      - Row calibration_code_agreement (step bench, every corner) holds the
-       two calibrated codes within 3 of each other. Finding the difference
-       on the transistors is not built yet (model_calibration_code in
-       ``signoff/pending``).
+       two calibrated codes within 3 of each other; they lie one apart at
+       typical (signoff sim, step bench, commit 5155e4e). Rows
+       reset_release_step (share bench) and the step bench's check of the
+       time step at every strobe. The last code of difference stays open
+       (model_calibration_code in ``signoff/pending``).
    * - 30
      - minor
      - ci3 sits 54 fF above ci1 and ci2 at every ratio, so the three poles are

@@ -1,7 +1,7 @@
 Sweeps outside CI
 =================
 
-Two sweeps are too long or too wide for CI. Their configurations are in
+Three runs are too long or too wide for CI. Their configurations are in
 ``sweeps/`` and they are run by make targets. Every figure below comes from the
 schematic of the blocks, with the DAC core from its extracted layout.
 
@@ -49,8 +49,9 @@ capacitor swings to the side that the sign-off corners do not reach.
      - 85 C
      - wcs
 
-The run was made on the committed blocks with ``make crossed`` (signoff sim,
-2 cores, 14.7 minutes). The phases bench at slow_hot misread phase 1 in that
+The run was made with ``make crossed`` (signoff sim, 2 cores, 14.7 minutes)
+on the blocks before the present sharing network, comparator and banks, and
+has not been run again on them. The phases bench at slow_hot misread phase 1 in that
 run and was run again alone after its fix (``signoff sim
 sweeps/ennaf_crossed.toml phases --corner slow_hot``); the phases row for
 slow_hot below comes from that second run.
@@ -190,10 +191,16 @@ Calibrated cutoff over mismatch
 -------------------------------
 
 ``make cutoff-mismatch`` runs the step bench at typical over 8 fixed-seed
-mismatch samples and prints the cutoff and trim code of each. It was run once
-on the committed design (signoff sim, 4 cores, about 50 minutes a sample with
-the machine shared). The cutoff stays inside 228 to 252 kHz in every sample,
-with a spread (sigma 1.51 kHz) that the trim code follows.
+mismatch samples and prints the cutoff and trim codes of each. It was run on
+commit 5155e4e (signoff sim, 8 samples side by side with three other step
+runs on 8 cores, about 100 minutes a sample), the first design with the
+mended compare path. Four samples gave a figure. Three stopped on the step
+bench's check of the strobes, because the phase counter started on another
+clock edge than the breakpoint windows of that commit covered, and sample 5
+stopped 30.5 ns into the supply ramp (design failures, sections Strobe
+windows on one clock edge and Mismatch sample stopped in the supply ramp).
+Both are mended in the step circuit since, and the sweep has not been run
+again.
 
 .. list-table::
    :header-rows: 1
@@ -201,36 +208,63 @@ with a spread (sigma 1.51 kHz) that the trim code follows.
    * - Sample
      - Cutoff (kHz)
      - Trim code
+     - Model's trim code
      - Fit error of the step (LSB)
-   * - 1
-     - 244.23
-     - 19
-     - 0.59
    * - 2
-     - 244.39
-     - 19
-     - 0.64
-   * - 3
-     - 246.02
+     - 242.53
      - 18
-     - 0.47
-   * - 4
-     - 242.73
-     - 20
-     - 0.52
-   * - 5
-     - 242.77
-     - 20
-     - 0.55
-   * - 6
-     - 241.18
-     - 21
-     - 0.49
-   * - 7
-     - 242.62
-     - 20
-     - 0.59
-   * - 8
-     - 244.53
      - 19
-     - 0.56
+     - 0.51
+   * - 6
+     - 242.70
+     - 18
+     - 19
+     - 0.51
+   * - 7
+     - 242.43
+     - 18
+     - 19
+     - 0.48
+   * - 8
+     - 242.95
+     - 18
+     - 19
+     - 0.66
+
+The four samples give a mean of 242.65 kHz and a sigma of 0.22 kHz, so mean
+± 3 sigma is 241.98 to 243.32 kHz, inside 232.8 to 247.2 kHz. Four samples
+are too few to stand for the sweep of 8, so the item stays open. Every
+sample landed on trim code 18, one below the model's 19, as at typical
+without mismatch (242.56 kHz).
+
+The earlier run, on the design before the modes and the compare path were
+mended, gave 241.18 to 246.02 kHz at trim codes 18 to 21 over all 8 samples,
+with a sigma of 1.51 kHz.
+
+Transistor step at Ci/Cs = 4
+----------------------------
+
+``make mode4`` runs the step bench with Ci/Cs = 4 requested, which ennaf_cal
+sets at the final reset of its calibration at Ci/Cs = 8, and steps the model
+at the transistors' trim code at Ci/Cs = 4. It was run once at typical on
+commit 5155e4e (signoff sim, step_mode4 bench).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Limit
+     - Transistors
+     - Model at the same code
+   * - cutoff at Ci/Cs = 4
+     - 432 to 478 kHz
+     - 461.06 kHz
+     - 457.91 kHz (-0.68%)
+   * - trim code
+     -
+     - 18
+     - 19 in its own calibration
+   * - attenuation at 2.4 MHz
+     -
+     - 27.2 dB
+     -

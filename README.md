@@ -39,22 +39,43 @@ start the 100 MHz clock at 75 ns.
 
 ## Results
 
-Every figure below comes from the clean-clone run of `.ci/run` on commit
-f4f0dcd, which ran `signoff run` on both configurations side by side on 8 cores
-in 4,005 s and 357.1 CPU-minutes. Both configurations gave SIGNOFF PASS, and
-all five faults were caught. ennaf_dac_core is simulated from its
-extracted layout (capacitance only) in both configurations, every other block
-from its schematic with estimated wire loads, and the model from block runs of
-the same netlists at each corner.
+The step, calibration, sfdr, share, noise and whole figures of the new design
+come from the clean-clone run of `.ci/run` on commit 205bae7, which ran
+`signoff run` on both configurations side by side on 8 cores in 4,441 s and
+383.1 CPU-minutes. The core's configuration gave SIGNOFF PASS and the
+models configuration SIGNOFF OPEN, open only on the row centred_cutoff at
+typical (242.56 kHz against at most 242.4 kHz), which stands in
+`signoff/pending`. All five faults were caught, and make test gave 406
+passed, 0 failed. The table below still holds the figures of f4f0dcd where
+it was not rewritten; that CI run's summary (`build/signoff/ennaf/spec/table.md`)
+is the full record of 205bae7: step cutoff 242.56, 240.84 and 242.32 kHz at
+typical, slow_cold and fast_hot with trim codes 18, 18 and 19 against the
+model's 19, 19 and 19, model error -0.28%, -0.04% and -0.35%, SFDR 76.2,
+69.2 and 69.6 dBc, select-gate charge span at most 2.62 fC, reset step at
+most -0.09 mV, modes 453.6 to 456.2 kHz and 119.2 to 121.4 kHz, power
+89.5 µW and whole-bench error 1.16 LSB.
 
-Since the CI run of ee17e38 only the whole-circuit benches have changed. The
-step bench now also builds the model from the block runs of its corner,
-calibrates it with ennaf_cal and steps it at the trim code that the
-transistors' calibration found. The step and whole benches drive every code
-and logic line through 1.7 kΩ with the delays of the sg13g2_buf_1 that it
-had, in place of the buffer, and start as the DNL bench does,
-with vdd in 50 ns and the clock at 75 ns (design failures, section
-Verification cost). The decks of the other benches are those of ee17e38.
+Since the CI run of 2ca8372 the banks, the sharing network and the comparator
+have changed, and the model and the step bench with them (design failures,
+section Calibrated modes and compare path):
+
+- The segments and trim arrays of the banks are sized on the bank block run
+  for Ci4/Ci8 = 0.50 and Ci16/Ci8 = 2.06 at every trim code, so the code of
+  the calibration at Ci/Cs = 8 also centres Ci/Cs = 4 and 16. ci3's always-on
+  segment now matches ci1 and ci2 with the mixer and comparator load.
+- The select gates are smaller, so their net charge changes by at most
+  2.6 fC over 0.2 to 1.0 V, and a dummy on each Ci takes back the channel
+  charge of the reset switch.
+- The comparator's vmid hold is 8.9 pF behind 10 kΩ, so its two inputs keep
+  the same strobe kick.
+- The model reads q(v) at five levels with bus and Ci set through ideal
+  switches, and takes the DAC's full-scale error from a block run. The
+  calibration bench steps the model at Ci/Cs = 4 and 16 at its calibrated
+  code.
+- The step circuit holds the time step to 0.21 ns around every clock edge on
+  which a calibration strobe can fall, and the step bench fails a strobe
+  taken with a larger step. A 0.5 ns step there had flipped decisions up to
+  6 mV from vmid.
 
 | Figure | Limit | typical | slow_cold | fast_hot | Source |
 |---|---|---|---|---|---|
@@ -89,6 +110,24 @@ is also calibrated by ennaf_cal in that run, and its trim code must land
 within 3 codes of the transistors'. That row sees the model's compare path,
 which the cutoff row cannot: a model that strobes one share early lands about
 6.5 codes away while its filter still agrees with the transistors'.
+
+The transistors' compare path was followed strobe by strobe against the
+model at typical. Out started 2.4 mV below vrefl after each reset and settled
+1.5 mV below the model at full scale, and the comparator decided low with out
+2.1 mV above vmid. The four causes are mended: the reset switches' channel
+charge, the DAC's full-scale error (-1.8 mV at typical) that the model
+lacked, the comparator hold on the vmid source, and the bench's time step at
+the strobe. The model now calibrates to trim code 19 at every corner, and the
+transistors land one code below it. Their cutoff is therefore still about
+1% above the model's, just outside the centred window of 237.6 to
+242.4 kHz at typical, which stays open (centred_cutoff in
+`signoff/pending`). The correction of ennaf_cal stays at two trim steps,
+because moving it would hide that last code.
+
+After one calibration at Ci/Cs = 8 the transistor step at Ci/Cs = 4 reads
+461.06 kHz at typical against 457.91 kHz for the model at the same code
+(`make mode4`, commit 5155e4e, inside 432 to 478 kHz). The model gives
+Ci/Cs = 16 at 119.2 to 121.4 kHz over the corners, inside 114 to 126 kHz.
 
 The whole bench runs at typical alone, at Ci/Cs = 8 and trim code 16 without
 calibration, with a ramp of 32 samples that crosses every MSB segment, three
@@ -263,9 +302,10 @@ configurations side by side.
 | `make doc/layout.png` | draws the layout picture |
 | `make model` | the real-number model alone at typical with a recorded block run, in under a second |
 | `make flow` | ennaf_cal through the OpenROAD flow, timed slow and fast |
-| `make plots` | the datasheet's plots from a CI build folder and an sfdr record |
+| `make plots` | the datasheet's plots from the build folders of the step and dnl runs and an sfdr record |
 | `make crossed` | the block benches at the crossed corners, outside CI |
 | `make cutoff-mismatch` | the step bench at typical over 8 mismatch samples, outside CI |
+| `make mode4` | the transistor step at Ci/Cs = 4 after the calibration at 8, typical, outside CI |
 | `make profile` | the cost of one whole-circuit sample at each corner (profile bench), outside CI |
 
 ## Files
@@ -281,5 +321,5 @@ configurations side by side.
 | tests/ | tests of the measurements and of ennaf_cal; cases in tests/cases, planted faults in tests/faults |
 | layout/ | the layout script of ennaf_dac_core, its extraction figures and its picture |
 | signoff/ | the two sign-off configurations, the locked limits (also those of the banks and the sharing network, not drawn yet) and the open items |
-| sweeps/ | configurations of the crossed corners, the mismatch sweep and the profile, outside CI |
+| sweeps/ | configurations of the crossed corners, the mismatch sweep, the step at Ci/Cs = 4 and the profile, outside CI |
 | doc/ | the datasheet and its plots with their script, the design review table, the design failures, the sweeps and the layout picture |
