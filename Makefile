@@ -1,11 +1,12 @@
 JOBS ?= 8
 SIGNOFF ?= signoff
+PYTHON ?= $(or $(PYTHON_EXE),python3)
 BUILD := build
 RTL := $(BUILD)/rtl
 
 VVP := $(RTL)/ennaf_cal_cosim.vvp $(RTL)/codes_whole.vvp $(RTL)/codes_dnl.vvp $(RTL)/codes_full.vvp
 
-.PHONY: all rtl test whole crossed cutoff-mismatch mode4 profile flow model signoff lock ci clean
+.PHONY: all rtl test wide-space whole crossed cutoff-mismatch mode4 profile flow model signoff lock ci clean
 
 all: rtl
 
@@ -63,11 +64,11 @@ flow:
 lock:
 	$(SIGNOFF) lock
 
-signoff: rtl layout
+signoff: rtl layout wide-space
 	$(SIGNOFF) run signoff/ennaf_dac_core.toml -j $(JOBS)
 	$(SIGNOFF) run signoff/ennaf.toml -j $(JOBS)
 
-ci: rtl layout test signoff
+ci: rtl layout wide-space test signoff
 
 clean:
 	rm -rf $(BUILD)
@@ -84,6 +85,13 @@ layout: $(BUILD)/layout/ennaf_dac_core.gds
 $(BUILD)/layout/ennaf_dac_core.gds: layout/ennaf_dac_core.py
 	mkdir -p $(@D) $(KLAYOUT_TMP)
 	$(KLAYOUT_ENV) ENNAF_GDS=$@ klayout -zz -r $<
+
+# wide-line metal spacing (M1.e, Mn.e and their 10 um forms), read flat, because the kit's deck
+# passes these between two pieces of one layer
+.PHONY: wide-space
+wide-space: layout
+	ENNAF_GDS=$(BUILD)/layout/ennaf_dac_core.gds $(PYTHON) layout/wide_space.py \
+	  > $(BUILD)/layout/wide_space.txt; status=$$?; cat $(BUILD)/layout/wide_space.txt; exit $$status
 
 # bridge-node wiring from the extraction (CpL to every net but the lsb plates, Cc to the bus)
 .PHONY: parasitics

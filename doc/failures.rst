@@ -249,6 +249,14 @@ Minimum area, NBL and tap errors in DRC
    broke NBL.a, and a ptap lay over a kit cell's NMOS. Landings are now
    0.45 µm pads, taps are 1 µm wide, and the tap was moved clear of the cell.
 
+Metal5 shields 0.21 µm from the unit plates
+   The grounded Metal5 shields beside the bus rows were drawn at the
+   0.21 µm of Mn.b from the unit plates, which broke M5.e (0.24 µm when one
+   line is wider than 0.39 µm over more than 1 µm) in 19 places. The kit's
+   deck passed it, because it measures that rule only between a metal and its
+   own wide part. The shields now keep 0.24 µm, and `make wide-space` reads
+   the wide-line rules flat in CI.
+
 Bridge node loaded with 26.8 fF
    The first extraction put 26.8 fF from the bridge to ground. TopMetal1
    strips crossing the gaps between units fringed into the substrate (about

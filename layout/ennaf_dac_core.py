@@ -163,11 +163,12 @@ for y in [lower_guard, upper_guard]:
 
 # The lsb tracks leave the array past both edges of the lower bus sheet, where its fringe
 # would reach them, so grounded metal5 covers them there, clear of the bridge capacitor and
-# its strap.
+# its strap. Shield and unit plates are both wider than 0.39 um, so they keep the 0.24 um of
+# M5.e, which the kit's deck does not see between two pieces of one layer (layout/wide_space.py).
 shield_top = lower_guard - strip / 2
-box('Metal5', ring_low, uy(-1) + 5.0, ring_high, uy(0) - 0.81)
-box('Metal5', ring_low, uy(1) + 5.21, cb_x - 2.1, shield_top)
-box('Metal5', cb_x + 6.5, uy(1) + 5.21, ring_high, shield_top)
+box('Metal5', ring_low, uy(-1) + 5.0, ring_high, uy(0) - 0.84)
+box('Metal5', ring_low, uy(1) + 5.24, cb_x - 2.1, shield_top)
+box('Metal5', cb_x + 6.5, uy(1) + 5.24, ring_high, shield_top)
 for index in [-1, 7]:
     via('Metal5', 'TopMetal1', gap(index), uy(-1) + centre)
     via('Metal5', 'TopMetal1', gap(index), uy(8) + centre)

@@ -101,7 +101,7 @@ section Calibrated modes and compare path):
 | select-gate oxide, thin devices (own row) | at most 1.65 V | 1.47 V | 1.38 V | 1.55 V | share bench, schematic |
 | comparator offset, 30 mismatch samples (own row) | within ±6 mV, mean ± 3 sigma | -5.13 to +5.42 mV | | | comparator bench, schematic |
 | peak of bus and bridge node | vrefh + 0.1 V (plan) | 1.027 / 1.029 V | | | whole bench, extracted core |
-| DRC, LVS of ennaf_dac_core | zero errors, match | clean; netgen: circuits match uniquely | | | analog configuration, 25,884 µm² |
+| DRC, LVS of ennaf_dac_core | zero errors, match | clean in the kit's deck and in the wide-line spacing check; netgen: circuits match uniquely | | | analog configuration and `make wide-space`, drawn layout, 25,884 µm² |
 
 The model is compared with the transistors in the step bench of each corner.
 Both steps are read by the same measurement at the same trim code, and the
@@ -219,6 +219,14 @@ unit drivers sit in a row below the array, with the LSB drivers as parallel
 copies of the MSB driver, and the bridge precharge switch sits in the gap to
 the right of the array.
 
+The kit's KLayout deck checks the wide-line spacing rules (M1.e, Mn.e and
+their 10 µm forms) as a separation between a metal and its own wide part,
+which reports nothing between two pieces of one layer, such as two plates
+0.21 µm apart. `make wide-space` (`layout/wide_space.py`) reads those rules
+flat, with the values of the kit's rule file, and CI runs it once the layout
+is built. The grounded Metal5 shields above and below the two bus rows keep
+0.24 µm from the unit plates for M5.e.
+
 `make parasitics` prints the wiring of the bridge node from the extraction:
 CpL of 12.6 fF (0.42 Cu) against the plan's 0.2 Cu, and Cc of 0.44 fF, most of
 it the bridge capacitor's own fringe. Cb (4.4 × 4.42 µm) is sized on the
@@ -298,6 +306,7 @@ configurations side by side.
 | Target | What it does |
 |---|---|
 | `make layout` | draws ennaf_dac_core into build/layout/ennaf_dac_core.gds |
+| `make wide-space` | checks the wide-line metal spacing of the drawn core, which the kit's deck does not see |
 | `make parasitics` | extracts the core and prints the wiring part of CpL and Cc |
 | `make doc/layout.png` | draws the layout picture |
 | `make model` | the real-number model alone at typical with a recorded block run, in under a second |
@@ -318,8 +327,8 @@ configurations side by side.
 | flow/ | the OpenROAD flow configuration, constraints and script of ennaf_cal |
 | benches/ | ngspice decks with the sources and the step circuit that several decks include, the block runs of the model, the logic bench and reset test, and the Icarus code source that the benches clock with sample |
 | meas/ | Tcl measurements that run after the decks |
-| tests/ | tests of the measurements and of ennaf_cal; cases in tests/cases, planted faults in tests/faults |
-| layout/ | the layout script of ennaf_dac_core, its extraction figures and its picture |
+| tests/ | tests of the measurements, of the wide-line spacing check and of ennaf_cal; cases in tests/cases, planted faults in tests/faults |
+| layout/ | the layout script of ennaf_dac_core, its wide-line spacing check, its extraction figures and its picture |
 | signoff/ | the two sign-off configurations, the locked limits (also those of the banks and the sharing network, not drawn yet) and the open items |
 | sweeps/ | configurations of the crossed corners, the mismatch sweep, the step at Ci/Cs = 4 and the profile, outside CI |
 | doc/ | the datasheet and its plots with their script, the design review table, the design failures, the sweeps and the layout picture |
