@@ -304,9 +304,9 @@ sg13g2_buf_1, in place of the buffer itself.
    * - DNL of the core alone
      - at most 0.75 LSB
      - 0.141 LSB
-     - 0.312 LSB
-     - 0.160 LSB
-     - dnl bench, analog configuration
+     - 0.313 LSB
+     - 0.159 LSB
+     - dnl bench, analog configuration, extracted core, signoff run of b7cd899
    * - noise at 10 MHz, Ci/Cs = 4, 0.4 V tone
      - at most -152 dBc/Hz
      - -159.3 dBc/Hz
@@ -415,7 +415,7 @@ the smaller select gates their net charge changes by at most 2.6 fC over the
 signal range, and its second harmonic no longer sets the SFDR at slow_cold.
 The DNL bench integrates trapezoidally, which read the core's DNL at slow_cold
 0.03 LSB higher than gear (0.305 against 0.277 LSB), and its drive lines
-without kit buffers read it 0.007 LSB higher again (0.312 LSB).
+without kit buffers read it 0.007 LSB higher again (0.312 LSB in CI ee17e38).
 
 .. figure:: step_corners.png
 

@@ -87,7 +87,7 @@ section Calibrated modes and compare path):
 | fit error of ramp, steps and sine | at most 4 LSB | 1.22 LSB | | | whole bench, extracted core |
 | power with a full-swing sine | at most 300 µW | 91.3 µW | | | whole bench, extracted core |
 | DNL untrimmed, 30 mismatch samples | at most 0.75 LSB | 0.350 LSB, worst sample | | | dnl bench, extracted core |
-| DNL of the core alone, no mismatch | at most 0.75 LSB | 0.141 LSB | 0.312 LSB | 0.160 LSB | dnl bench, analog configuration, extracted core |
+| DNL of the core alone, no mismatch | at most 0.75 LSB | 0.141 LSB | 0.313 LSB | 0.159 LSB | dnl bench, analog configuration, extracted core, signoff run of b7cd899 |
 | noise at 10 MHz, Ci/Cs = 4 | at most -152 dBc/Hz | -159.3 dBc/Hz | -160.5 dBc/Hz | -158.2 dBc/Hz | kT/C estimate from block capacitances, noise bench, extracted core |
 | model cutoff against transistors, at the transistors' trim code | -3% to +3% | -0.26% (243.57 against 244.21 kHz) | -0.39% (240.35 against 241.29 kHz) | -0.31% (243.29 against 244.05 kHz) | step bench: model from the block runs of the corner against the calibrated transistor step, extracted core |
 | trim codes of model and transistors, each calibrated (own row) | at most 3 codes apart | 21 against 19 | 21 against 20 | 21 against 20 | step bench, model and transistors each with ennaf_cal |
@@ -138,8 +138,8 @@ at typical comes from the step bench.
 
 The DNL figures come from trapezoidal integration, which moved the core's
 DNL at slow_cold from 0.277 to 0.305 LSB, and from drive lines driven through
-the output resistance of a kit buffer, which moved it to 0.312 LSB. The other
-benches keep gear.
+the output resistance of a kit buffer, which moved it to 0.312 LSB
+(CI ee17e38). The other benches keep gear.
 
 Each fault is aimed at one row. The drive lines of LSB weights 8 and 16
 exchanged in the core's schematic and layout script give 16.0 to 16.2 LSB on
