@@ -53,24 +53,20 @@ proc wide_space {case {gds {}} {kit {}}} {
     return [list $code $total $found]
 }
 
-lassign [wide_space wide_space_plates.txt] code total found
-check wide_space_plates {$code == 1 && $total == 1 && $found eq {{M5.e 0.210 5.600}}}
-lassign [wide_space wide_space_plates_legal.txt] code total found
-check wide_space_plates_legal {$code == 0 && $total == 0}
-lassign [wide_space wide_space_narrow.txt] code total found
-check wide_space_narrow {$code == 0 && $total == 0}
-lassign [wide_space wide_space_half_micron.txt] code total found
-check wide_space_half_micron {$code == 1 && $found eq {{M5.e 0.210 5.000}}}
-lassign [wide_space wide_space_wide_narrow.txt] code total found
-check wide_space_wide_narrow {$code == 1 && $found eq {{M5.e 0.210 5.000} {M5.e 0.210 5.000}}}
-lassign [wide_space wide_space_short_run.txt] code total found
-check wide_space_short_run {$code == 0 && $total == 0}
-lassign [wide_space wide_space_long_run.txt] code total found
-check wide_space_long_run {$code == 1 && $total == 1}
-lassign [wide_space wide_space_notch.txt] code total found
-check wide_space_notch {$code == 1 && $found eq {{M5.e 0.210 3.000}}}
-lassign [wide_space wide_space_families.txt] code total found
-check wide_space_families {$code == 1 && [lsort $found] eq {{M1.e 0.200 5.000} {M2.e 0.230 5.000} {M4.f 0.500 12.000}}}
+foreach {case condition} {
+    plates {$code == 1 && $total == 1 && $found eq {{M5.e 0.210 5.600}}}
+    plates_legal {$code == 0 && $total == 0}
+    narrow {$code == 0 && $total == 0}
+    half_micron {$code == 1 && $found eq {{M5.e 0.210 5.000}}}
+    wide_narrow {$code == 1 && $found eq {{M5.e 0.210 5.000} {M5.e 0.210 5.000}}}
+    short_run {$code == 0 && $total == 0}
+    long_run {$code == 1 && $total == 1}
+    notch {$code == 1 && $found eq {{M5.e 0.210 3.000}}}
+    families {$code == 1 && [lsort $found] eq {{M1.e 0.200 5.000} {M2.e 0.230 5.000} {M4.f 0.500 12.000}}}
+} {
+    lassign [wide_space wide_space_$case.txt] code total found
+    check wide_space_$case $condition
+}
 
 # the drawn core with its shields planted 0.21 um from the unit plates
 set copy [file join $drawn shield_close]
