@@ -114,6 +114,9 @@ xload out 0 cap_cmim w=14.1u l=14.1u
 .option method=gear klu
 * keeps the analog step control that ngspice otherwise tightens for the bridges
 .option xtrtol=7
+* 1 pA per volt from every node to ground, as in the step circuit. Without it the time step
+* collapsed 33 ns into the supply ramp at a node of the phase generator's delay line.
+.option rshunt=1e12
 .tran 100p {stop_time} 0 0.5n
 .save v(sample) v(out) v(xdut.bus) v(xdut.xcore.bridge) i(vsupply) i(vrefh_source) i(vrefl_source)
 .control

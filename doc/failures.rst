@@ -692,3 +692,11 @@ Mismatch sample stopped in the supply ramp
    to ground (rshunt of 1 Tohm) in the step circuit takes the sample
    through the ramp, checked over the first 40 ns. The sweep recorded in
    doc/sweeps.rst ran before this shunt and holds seven samples.
+
+Whole bench stopped in the supply ramp
+   With the Metal5 shields of the core moved from 0.21 to 0.24 µm off the
+   unit plates, the whole bench at typical stopped 33 ns into the supply
+   ramp with "timestep too small", after singular-matrix warnings at a node
+   of the phase generator's delay line. The whole bench had no shunt, and
+   the same 1 Tohm shunt as in the step circuit takes it through the ramp
+   (checked over the first 200 ns).
