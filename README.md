@@ -167,7 +167,9 @@ not kept is in the design failures (section Verification cost).
 The clean-clone CI of f4f0dcd took 4,005 s (66.8 minutes) and 357.1
 CPU-minutes, and a second one of 06efd04, whose benches are the same, took
 3,740 s (62.3 minutes) and 327.0 CPU-minutes on the same host with the same
-figures and its slow_cold step run in 58.7 minutes. The table gives each
+figures and its slow_cold step run in 58.7 minutes. The last one, of
+d41fdbf, took 3,337 s (55.6 minutes) and 272.1 CPU-minutes, which needs at
+least 136 minutes on 2 cores. The table gives each
 bench of the first run, with the minutes of its
 single-threaded runs taken from the file times of their run folders (360.3
 minutes added up), with up to eight runs sharing the 8 cores.
